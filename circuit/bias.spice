@@ -1,0 +1,35 @@
+* Bias mirror
+.subckt bias VDD VSS IREF RANGE I_FILT I_TRI I_CMP I_DUTY I_DELAY I_DUTYR I_DELAYR I_IAF
+
+* range decode
+* Long-channel inverter, because RANGE is static and only leakage matters.
+XMRP RANGE_B RANGE VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=2 ad=0.12 as=0.12 pd=1.4 ps=1.4
+XMRN RANGE_B RANGE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.4 ps=1.4
+
+* reference diode, one unit always on
+XMD0 IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* three switchable units, on in range A
+* Their gates follow the diode through a transmission gate, or are held at VSS, so the input side is four units in range A and one in range B.
+XMD1 IREF GSW VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMD2 IREF GSW VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMD3 IREF GSW VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMSN IREF RANGE_B GSW VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.4 ps=1.4
+XMSP IREF RANGE GSW VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.4 ps=1.4
+XMSG GSW RANGE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.4 ps=1.4
+
+* one unit leg a pin, IREF/4 in range A and IREF in range B
+* 40 um2 a device keeps the leg-to-leg mismatch near 2 % one sigma in weak inversion.
+XML1 I_FILT IREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XML2 I_TRI IREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XML3 I_CMP IREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XML4 I_DUTY IREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XML5 I_DELAY IREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XML6 I_DUTYR IREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XML7 I_DELAYR IREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XML8 I_IAF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* wire load
+* The gate line runs past twelve devices.
+CWG IREF VSS 20f
+.ends bias
