@@ -1,0 +1,1 @@
+"""huiband measurement, trim and bench drivers."""

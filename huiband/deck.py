@@ -1,0 +1,116 @@
+"""Whole-channel decks for the command benches."""
+
+from dataclasses import dataclass, field
+from pathlib import Path
+
+CLOCK_HZ = 64.0e3
+PERIOD = {"a": 16 / CLOCK_HZ, "b": 4 / CLOCK_HZ}
+CENTRE_HZ = {"a": 500.0, "b": 2000.0}
+PIN_EDGE = 10e-9
+LEVEL_EDGE = 20e-6
+WINDOW_VECTORS = ["v(valid)"] + [f"v(count{bit})" for bit in range(13)]
+
+
+@dataclass
+class Segment:
+    """From start on, these codes and this differential input peak hold."""
+
+    start: float
+    duty_code: int
+    delay_code: int
+    level: float = 0.0
+
+
+@dataclass
+class ChannelRun:
+    header: Path
+    netlist: Path
+    root: Path
+    band: str
+    vdd: float
+    segments: list
+    stop: float
+    frequency: float = 500.0
+    release: float = 20e-6
+    saved: list = field(default_factory=lambda: ["v(rect)"])
+    step: float = 0.5e-6
+
+
+def stepped(segments, value_of, edge):
+    """PWL points that hold each segment's value and switch with the given edge."""
+    points = [(0.0, value_of(segments[0]))]
+    for before, segment in zip(segments, segments[1:]):
+        points.append((segment.start, value_of(before)))
+        points.append((segment.start + edge, value_of(segment)))
+    return points
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{time:.9g} {value:.9g}" for time, value in points) + ")"
+
+
+def build(run):
+    """Deck text for one whole-channel transient."""
+    root = Path(run.root).resolve()
+    range_level = 0.0 if run.band == "a" else run.vdd
+    pins = []
+    for name, bits, key in (("duty", 6, "duty_code"), ("delay", 5, "delay_code")):
+        for bit in range(bits):
+            level = lambda segment, bit=bit, key=key: run.vdd * ((getattr(segment, key) >> bit) & 1)
+            pins.append(f"V{name.upper()}{bit} {name}{bit} 0 {pwl(stepped(run.segments, level, PIN_EDGE))}")
+    duty_pins = " ".join(f"duty{bit}" for bit in range(6))
+    delay_pins = " ".join(f"delay{bit}" for bit in range(5))
+    count_digital = " ".join(f"count{bit}_d" for bit in reversed(range(13)))
+    count_nodes = " ".join(f"count{bit}" for bit in reversed(range(13)))
+    level = pwl(stepped(run.segments, lambda segment: segment.level, LEVEL_EDGE))
+    saves = " ".join(run.saved)
+    return f"""huiband channel run, range {run.band.upper()}
+.include {run.header}
+.include {run.netlist}
+.include {root}/circuit/rectifier.spice
+.include {root}/circuit/channel.spice
+.include {root}/bench/host.spice
+
+* supply, reference and range
+VDD vdd 0 {run.vdd:.9g}
+XREF vdd iref host_iref
+VRANGE range 0 {range_level:.9g}
+
+* host trim pins
+{chr(10).join(pins)}
+
+* audio input through the host's 10 kOhm
+VLEVEL level 0 {level}
+BSIG sig 0 V = v(level) * sin(6.283185307179586 * {run.frequency:.9g} * time)
+VCM cm 0 0.9
+EINP inp_host cm sig 0 0.5
+EINN inn_host cm sig 0 -0.5
+RINP inp_host inp 10k
+RINN inn_host inn 10k
+
+* reset from the host
+VRST rst_n 0 pwl(0 0 {run.release:.9g} 0 {run.release + 20e-9:.9g} {run.vdd:.9g})
+
+* logic in Icarus
+.model logic d_cosim simulation="ivlng" sim_args=["{root}/build/rtl/huiband_logic.vvp"]
+.model to_digital adc_bridge in_low={0.3 * run.vdd:.4g} in_high={0.7 * run.vdd:.4g}
+.model to_analog dac_bridge out_low=0 out_high={run.vdd:.9g} t_rise=2n t_fall=2n
+.model clock d_osc cntl_array=[-1 1] freq_array=[{CLOCK_HZ:.9g} {CLOCK_HZ:.9g}]
+ACLK 0 clk clock
+AIN [rst_n range spike] [rst_d range_d spike_d] to_digital
+ALOGIC [clk rst_d range_d spike_d] [triclk_d sqr_d valid_d {count_digital}] logic
+AOUT [triclk_d sqr_d valid_d {count_digital}] [triclk sqr valid {count_nodes}] to_analog
+
+* channel
+XCH vdd 0 inp inn iref range rst_n triclk sqr {duty_pins} {delay_pins} spike rect channel
+
+.control
+set num_threads=1
+save {saves}
+tran {run.step:.9g} {run.stop:.9g} 0 {run.step * 4:.9g}
+set wr_singlescale
+set wr_vecnames
+wrdata waves.txt {saves}
+.endc
+.end
+"""

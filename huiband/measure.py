@@ -1,0 +1,101 @@
+"""Figures computed from channel waveforms."""
+
+import math
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    """A figure can't be computed from what was given."""
+
+
+def crossings(time, value, level, rising):
+    """Times where value crosses level in one direction, by linear interpolation."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float) - level
+    if rising:
+        index = np.nonzero((value[:-1] < 0) & (value[1:] >= 0))[0]
+    else:
+        index = np.nonzero((value[:-1] > 0) & (value[1:] <= 0))[0]
+    span = value[index + 1] - value[index]
+    return time[index] - value[index] * (time[index + 1] - time[index]) / span
+
+
+def mean_over_periods(time, value, start, period, count):
+    """Mean of value over whole periods from start, by trapezoid integration."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    stop = start + period * count
+    if count < 1 or start < time[0] or stop > time[-1]:
+        raise MeasureError(f"periods {start:.6g}..{stop:.6g} s lie outside the run {time[0]:.6g}..{time[-1]:.6g} s")
+    grid = np.concatenate(([start], time[(time > start) & (time < stop)], [stop]))
+    level = np.interp(grid, time, value)
+    return float(np.sum(0.5 * (level[1:] + level[:-1]) * np.diff(grid)) / (stop - start))
+
+
+def duty_pct(time, rect, vdd, start, period, count):
+    """XOR duty in percent: the mean of v(RECT) over whole periods against the supply."""
+    return 100.0 * mean_over_periods(time, rect, start, period, count) / vdd
+
+
+def window_counts(time, valid, bits, vdd):
+    """Window counts read from the logic's COUNT bits (LSB first) at each VALID pulse.
+
+    The bits are read in the middle of the pulse, when COUNT has settled.
+    Returns a list of (time of the VALID rising edge, count).
+    """
+    if len(bits) != 13:
+        raise MeasureError(f"COUNT needs 13 bits, got {len(bits)}")
+    rises = crossings(time, valid, vdd / 2, True)
+    falls = crossings(time, valid, vdd / 2, False)
+    windows = []
+    for rise in rises:
+        later = falls[falls > rise]
+        if len(later) == 0:
+            break
+        middle = 0.5 * (rise + later[0])
+        total = 0
+        for weight, bit in enumerate(bits):
+            level = float(np.interp(middle, time, bit))
+            if 0.2 * vdd < level < 0.8 * vdd:
+                raise MeasureError(f"COUNT bit {weight} is {level:.3g} V at {middle:.6g} s, neither 0 nor 1")
+            total += (level > vdd / 2) << weight
+        windows.append((float(rise), total))
+    return windows
+
+
+def window_ending_at(windows, end, tolerance):
+    """The count of the window whose VALID pulse lies within tolerance after end."""
+    for when, total in windows:
+        if end <= when <= end + tolerance:
+            return total
+    raise MeasureError(f"no VALID pulse within {tolerance:.3g} s after {end:.6g} s")
+
+
+def ratio_db(high, low):
+    """20 log10 of a count ratio, as the window counts are quoted."""
+    if high <= 0 or low <= 0:
+        raise MeasureError(f"counts {high} and {low} must both be positive")
+    return 20.0 * math.log10(high / low)
+
+
+def contrast_db(full_scale, zero):
+    """Full-scale count over the larger of the zero-input count and 1, in dB."""
+    if full_scale <= 0:
+        raise MeasureError(f"full-scale count {full_scale} is not positive")
+    if zero < 0:
+        raise MeasureError(f"zero-input count {zero} is negative")
+    return 20.0 * math.log10(full_scale / max(zero, 1))
+
+
+def edge_errors(cmp_edges, sqt_edges, period):
+    """Mean time by which each CMP edge follows its nearest SQT edge, wrapped into half a period."""
+    cmp_edges = np.asarray(cmp_edges, dtype=float)
+    sqt_edges = np.asarray(sqt_edges, dtype=float)
+    if len(cmp_edges) == 0 or len(sqt_edges) == 0:
+        raise MeasureError("no edges to compare")
+    errors = []
+    for edge in cmp_edges:
+        nearest = sqt_edges[np.argmin(np.abs(sqt_edges - edge))]
+        errors.append((edge - nearest + period / 2) % period - period / 2)
+    return float(np.mean(errors))

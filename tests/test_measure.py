@@ -1,0 +1,128 @@
+import math
+
+import numpy as np
+import pytest
+
+from huiband import measure
+
+VDD = 1.8
+
+
+def square(period, high, delay, periods, edge=2e-9, points=4000):
+    """A square wave of given high time and delay, sampled densely, with linear edges."""
+    time = np.linspace(0, periods * period, periods * points + 1)
+    phase = (time - delay) % period
+    value = np.where(phase < high, VDD, 0.0)
+    return time, value
+
+
+def test_crossings_find_rising_and_falling_edges_in_order():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    value = np.array([0.0, 1.8, 1.8, 0.0, 0.0])
+    assert measure.crossings(time, value, 0.9, True) == pytest.approx([0.5])
+    assert measure.crossings(time, value, 0.9, False) == pytest.approx([2.5])
+
+
+def test_duty_of_a_known_square():
+    period = 250e-6
+    time, value = square(period, 0.0318 * period, 10e-6, 6)
+    assert measure.duty_pct(time, value, VDD, period, period, 4) == pytest.approx(3.18, abs=0.01)
+
+
+def test_duty_counts_whole_periods_only():
+    period = 62.5e-6
+    time, value = square(period, 0.25 * period, 0.0, 6)
+    for start in (0.0, 0.3 * period, 0.71 * period):
+        assert measure.duty_pct(time, value, VDD, start, period, 3) == pytest.approx(25.0, abs=0.05)
+
+
+def test_duty_refuses_periods_outside_the_run():
+    period = 250e-6
+    time, value = square(period, 0.5 * period, 0.0, 2)
+    with pytest.raises(measure.MeasureError):
+        measure.duty_pct(time, value, VDD, period, period, 4)
+
+
+def count_waves(counts, pulse_starts, cycle=15.625e-6):
+    """VALID pulses one cycle long, with COUNT changing as each pulse starts."""
+    time = np.arange(0, pulse_starts[-1] + 4 * cycle, 0.1e-6)
+    valid = np.zeros_like(time)
+    bits = [np.zeros_like(time) for _ in range(13)]
+    for start, total in zip(pulse_starts, counts):
+        valid[(time >= start) & (time < start + cycle)] = VDD
+        for weight in range(13):
+            if (total >> weight) & 1:
+                bits[weight][time >= start] = VDD
+            else:
+                bits[weight][time >= start] = 0.0
+    return time, valid, bits
+
+
+def test_window_counts_read_each_valid_pulse():
+    time, valid, bits = count_waves([300, 30, 4097], [20e-3, 30e-3, 40e-3])
+    found = measure.window_counts(time, valid, bits, VDD)
+    assert [total for _, total in found] == [300, 30, 4097]
+    assert [when for when, _ in found] == pytest.approx([20e-3, 30e-3, 40e-3], abs=1e-6)
+
+
+def test_window_counts_keep_bit_order():
+    time, valid, bits = count_waves([1, 4096], [1e-3, 2e-3])
+    assert [total for _, total in measure.window_counts(time, valid, bits, VDD)] == [1, 4096]
+
+
+def test_window_counts_refuse_a_half_level_bit():
+    time, valid, bits = count_waves([5], [1e-3])
+    bits[3][:] = 0.5 * VDD
+    with pytest.raises(measure.MeasureError):
+        measure.window_counts(time, valid, bits, VDD)
+
+
+def test_window_counts_need_thirteen_bits():
+    time, valid, bits = count_waves([5], [1e-3])
+    with pytest.raises(measure.MeasureError):
+        measure.window_counts(time, valid, bits[:12], VDD)
+
+
+def test_window_ending_at_picks_the_pulse_after_the_end():
+    windows = [(20.01e-3, 310), (30.01e-3, 305), (40.01e-3, 31)]
+    assert measure.window_ending_at(windows, 30e-3, 0.2e-3) == 305
+    assert measure.window_ending_at(windows, 40e-3, 0.2e-3) == 31
+    with pytest.raises(measure.MeasureError):
+        measure.window_ending_at(windows, 50e-3, 0.2e-3)
+
+
+def test_ratio_db_of_a_twentyfold_step():
+    assert measure.ratio_db(300, 30) == pytest.approx(20.0)
+    assert measure.ratio_db(300, 15) == pytest.approx(20 + 20 * math.log10(2))
+    assert measure.ratio_db(30, 300) == pytest.approx(-20.0)
+
+
+def test_ratio_db_refuses_an_empty_window():
+    with pytest.raises(measure.MeasureError):
+        measure.ratio_db(300, 0)
+
+
+def test_contrast_with_a_zero_count_uses_one():
+    assert measure.contrast_db(300, 0) == pytest.approx(20 * math.log10(300))
+    assert measure.contrast_db(300, 1) == pytest.approx(20 * math.log10(300))
+    assert measure.contrast_db(300, 30) == pytest.approx(20.0)
+
+
+def test_contrast_refuses_no_full_scale_counts():
+    with pytest.raises(measure.MeasureError):
+        measure.contrast_db(0, 5)
+    with pytest.raises(measure.MeasureError):
+        measure.contrast_db(100, -1)
+
+
+def test_edge_errors_sign_and_wrap():
+    period = 250e-6
+    square_edges = np.array([0.0, 1.0, 2.0, 3.0]) * period
+    assert measure.edge_errors(square_edges + 3e-6, square_edges, period) == pytest.approx(3e-6)
+    assert measure.edge_errors(square_edges - 3e-6, square_edges, period) == pytest.approx(-3e-6)
+    assert measure.edge_errors(square_edges[1:] + period - 2e-6, square_edges[:2], period) == pytest.approx(-2e-6)
+
+
+def test_edge_errors_refuse_no_edges():
+    with pytest.raises(measure.MeasureError):
+        measure.edge_errors([], [1.0], 1.0)
