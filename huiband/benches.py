@@ -21,6 +21,7 @@ MEASURE_PERIODS = 4
 PROBE_CODES = 8
 LEVEL_CHANGE = 30e-3
 VALID_TOLERANCE = 0.2e-3
+OFFSET_CASE = 40e-3
 EDGE_VECTORS = ["v(xch.cmp)", "v(xch.sqt)", "v(rect)", "v(xch.tri)"]
 
 
@@ -45,7 +46,7 @@ def report(name, value):
     print(f"{name} = {value:.6g}", flush=True)
 
 
-def channel(context, header, vdd, band, segments, stop, name, saved, frequency=None):
+def channel(context, header, vdd, band, segments, stop, name, saved, frequency=None, offset=0.0):
     run = ChannelRun(
         header=header,
         netlist=context.netlist,
@@ -57,6 +58,7 @@ def channel(context, header, vdd, band, segments, stop, name, saved, frequency=N
         frequency=frequency or CENTRE_HZ[band],
         release=RELEASE,
         saved=saved,
+        offset=offset,
     )
     folder = spice.run(deck.build(run), context.folder / name, name)
     return waves.read_wrdata(folder / "waves.txt", saved)
@@ -85,7 +87,7 @@ def triangle_pp(data, start, stop):
     return float(np.ptp(data["v(xch.tri)"][inside]))
 
 
-def probe(context, band):
+def probe(context, band, offset=0.0, name=None):
     """Typical zero-input run at mid codes with a duty probe and a delay probe, and the codes."""
     period = PERIOD[band]
     mid_start = RELEASE + SETTLE_PERIODS * period
@@ -97,7 +99,9 @@ def probe(context, band):
         Segment(duty_start, trim.DUTY_MID + PROBE_CODES, trim.DELAY_MID),
         Segment(delay_start, trim.DUTY_MID, trim.DELAY_MID + PROBE_CODES),
     ]
-    data = channel(context, context.typical, 1.8, band, segments, stop, f"probe_{band}", EDGE_VECTORS)
+    data = channel(
+        context, context.typical, 1.8, band, segments, stop, name or f"probe_{band}", EDGE_VECTORS, offset=offset
+    )
     mid = edge_report(data, mid_start, duty_start, 1.8, period)
     duty = edge_report(data, duty_start + period, delay_start, 1.8, period)
     delay = edge_report(data, delay_start + period, stop, 1.8, period)
@@ -121,13 +125,13 @@ def probe(context, band):
     }
 
 
-def held(context, header, vdd, band, codes, name):
+def held(context, header, vdd, band, codes, name, offset=0.0):
     """Zero-input run with fixed codes: duty, offset and triangle amplitude."""
     period = PERIOD[band]
     start = RELEASE + SETTLE_PERIODS * period
     stop = start + MEASURE_PERIODS * period
     segments = [Segment(0.0, codes.duty_code, codes.delay_code)]
-    data = channel(context, header, vdd, band, segments, stop, name, EDGE_VECTORS)
+    data = channel(context, header, vdd, band, segments, stop, name, EDGE_VECTORS, offset=offset)
     edges = edge_report(data, start, stop, vdd, period)
     pp = triangle_pp(data, start, stop)
     return {
@@ -274,6 +278,17 @@ def bench_power(context):
         report(f"channel_{band}_nw", 1e9 * current * context.vdd)
 
 
+def bench_offset_held(context):
+    """A 40 mV comparator offset in each polarity, trimmed at typical and held at this corner."""
+    for sign, label in ((1, "pos"), (-1, "neg")):
+        offset = sign * OFFSET_CASE
+        found = probe(context, "a", offset, f"probe_{label}")
+        report(f"duty_code_{label}", found["codes"].duty_code)
+        report(f"codes_in_range_{label}", int(found["codes"].in_range))
+        after = held(context, context.header, context.vdd, "a", found["codes"], f"held_{label}", offset)
+        report(f"duty_{label}_pct", after["duty"])
+
+
 BENCHES = {
     "trim_a": lambda context: bench_trim(context, "a"),
     "trim_b": lambda context: bench_trim(context, "b"),
@@ -281,6 +296,7 @@ BENCHES = {
     "contrast": bench_contrast,
     "channel_b": bench_channel_b,
     "power": bench_power,
+    "offset_held": bench_offset_held,
 }
 
 

@@ -34,6 +34,23 @@ class ChannelRun:
     release: float = 20e-6
     saved: list = field(default_factory=lambda: ["v(rect)"])
     step: float = 0.5e-6
+    offset: float = 0.0
+
+
+def channel_text(root, offset):
+    """The channel netlist, with a test offset in series with the comparator's INP if asked.
+
+    The offset stands for the comparator's own input offset in the held-code runs, and is never
+    part of the product.
+    """
+    text = (Path(root) / "circuit" / "channel.spice").read_text()
+    if offset == 0.0:
+        return text
+    instance = "XCMP VDD VSS OUTP OUTN "
+    if text.count(instance) != 1:
+        raise ValueError("channel netlist has no single comparator instance to offset")
+    text = text.replace(instance, "XCMP VDD VSS OUTP_TEST OUTN ")
+    return text.replace(".ends channel", f"VTESTOFFSET OUTP_TEST OUTP {offset:.9g}\n.ends channel")
 
 
 def stepped(segments, value_of, edge):
@@ -68,7 +85,7 @@ def build(run):
 .include {run.header}
 .include {run.netlist}
 .include {root}/circuit/rectifier.spice
-.include {root}/circuit/channel.spice
+{channel_text(root, run.offset)}
 .include {root}/bench/host.spice
 
 * supply, reference and range

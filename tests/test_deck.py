@@ -1,0 +1,41 @@
+import pytest
+
+from huiband import deck
+
+
+def test_stepped_holds_then_switches():
+    segments = [deck.Segment(0.0, 32, 16, 0.1), deck.Segment(1e-3, 40, 16, 0.01)]
+    points = deck.stepped(segments, lambda segment: segment.level, 20e-6)
+    assert points == [(0.0, 0.1), (1e-3, 0.1), (1e-3 + 20e-6, 0.01)]
+
+
+def test_code_pins_carry_each_bit():
+    segments = [deck.Segment(0.0, 32, 16), deck.Segment(1e-3, 41, 3)]
+    run = deck.ChannelRun("h.spice", "c.spice", deck.Path(__file__).parent.parent, "a", 1.8, segments, 2e-3)
+    text = deck.build(run)
+    lines = {line.split()[0]: line for line in text.splitlines() if line.startswith(("VDUTY", "VDELAY"))}
+    # 32 then 41 (101001): bit 0 and bit 3 rise, bit 5 stays high
+    assert lines["VDUTY0"].endswith("pwl(0 0 0.001 0 0.00100001 1.8)")
+    assert lines["VDUTY3"].endswith("pwl(0 0 0.001 0 0.00100001 1.8)")
+    assert lines["VDUTY5"].endswith("pwl(0 1.8 0.001 1.8 0.00100001 1.8)")
+    assert lines["VDUTY1"].endswith("pwl(0 0 0.001 0 0.00100001 0)")
+    # 16 then 3 (00011): bit 4 falls, bits 0 and 1 rise
+    assert lines["VDELAY4"].endswith("pwl(0 1.8 0.001 1.8 0.00100001 0)")
+    assert lines["VDELAY0"].endswith("pwl(0 0 0.001 0 0.00100001 1.8)")
+    assert "VRANGE range 0 0" in text
+
+
+def test_range_b_and_test_offset():
+    segments = [deck.Segment(0.0, 32, 16)]
+    run = deck.ChannelRun("h.spice", "c.spice", deck.Path(__file__).parent.parent, "b", 1.62, segments, 1e-3,
+                          offset=-0.04)
+    text = deck.build(run)
+    assert "VRANGE range 0 1.62" in text
+    assert "XCMP VDD VSS OUTP_TEST OUTN " in text
+    assert "VTESTOFFSET OUTP_TEST OUTP -0.04" in text
+
+
+def test_no_offset_leaves_the_channel_alone():
+    segments = [deck.Segment(0.0, 32, 16)]
+    run = deck.ChannelRun("h.spice", "c.spice", deck.Path(__file__).parent.parent, "a", 1.8, segments, 1e-3)
+    assert "VTESTOFFSET" not in deck.build(run)
