@@ -3,8 +3,9 @@
 
 * range decode
 * Long-channel inverter, because RANGE is static and only leakage matters.
-XMRP RANGE_B RANGE VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=2 ad=0.12 as=0.12 pd=1.4 ps=1.4
-XMRN RANGE_B RANGE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.4 ps=1.4
+* Widths of 1 um, because the kit's models reject narrower high-Vt PMOS at ss and 0 C.
+XMRP RANGE_B RANGE VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRN RANGE_B RANGE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * reference diode, one unit always on
 XMD0 IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -14,9 +15,9 @@ XMD0 IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 
 XMD1 IREF GSW VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMD2 IREF GSW VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMD3 IREF GSW VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMSN IREF RANGE_B GSW VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.4 ps=1.4
-XMSP IREF RANGE GSW VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.4 ps=1.4
-XMSG GSW RANGE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.4 ps=1.4
+XMSN IREF RANGE_B GSW VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSP IREF RANGE GSW VDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSG GSW RANGE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * one unit leg a pin, IREF/4 in range A and IREF in range B
 * 40 um2 a device keeps the leg-to-leg mismatch near 2 % one sigma in weak inversion.
