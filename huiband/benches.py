@@ -152,7 +152,7 @@ VDD vdd 0 {vdd:.9g}
 XREF vdd iref host_iref
 VRANGE range 0 {range_level:.9g}
 XB vdd 0 iref range ifilt itri icmp vdd vdd vdd vdd vdd bias
-VTRI tri 0 {vdd / 2:.9g}
+VTRI tri 0 {vdd / 2 + 0.1:.9g}
 VTRIREF triref 0 {vdd / 2:.9g}
 VITRI vdd itri 0
 VCM cm 0 0.9
