@@ -9,6 +9,7 @@ VNOM nom 0 {iref}
 XDUT vdd 0 iref range l1 l2 l3 l4 l5 l6 l7 l8 bias
 
 * legs held at a typical PMOS diode voltage
+* The four trim legs (I_DUTY to I_DELAYR) carry 1.35 units, the others one.
 VL1 vdd l1 0.5
 VL2 vdd l2 0.5
 VL3 vdd l3 0.5
@@ -21,10 +22,15 @@ VL8 vdd l8 0.5
 .control
 op
 let nom_a = v(nom)/4
-print i(vl1) i(vl8)
 let worst_a = 0
-foreach leg 1 2 3 4 5 6 7 8
+foreach leg 1 2 3 8
   let err = abs(i(vl$leg)/nom_a - 1)*100
+  if err > worst_a
+    let worst_a = err
+  end
+end
+foreach leg 4 5 6 7
+  let err = abs(i(vl$leg)/(1.35*nom_a) - 1)*100
   if err > worst_a
     let worst_a = err
   end
@@ -35,8 +41,14 @@ alter vrange dc = $&vsup
 op
 let nom_b = v(nom)
 let worst_b = 0
-foreach leg 1 2 3 4 5 6 7 8
+foreach leg 1 2 3 8
   let err = abs(i(vl$leg)/nom_b - 1)*100
+  if err > worst_b
+    let worst_b = err
+  end
+end
+foreach leg 4 5 6 7
+  let err = abs(i(vl$leg)/(1.35*nom_b) - 1)*100
   if err > worst_b
     let worst_b = err
   end

@@ -34,6 +34,10 @@ XLOAD vdd 0 out 0 rect xor2
 * The triangle's divider carries only a few pA at ss_cold, and the operating point does not converge there from zero.
 .nodeset v(xtri.mid)={vdd/2} v(tri)={vdd/2} v(xtri.mean)={vdd/2} v(triref)={vdd/2}
 
+* integrate with gear
+* The trapezoidal rule rings on OUT by a few mV each step, which puts about 0.2 uA of alternating noise on the supply current.
+.option method=gear
+
 .control
 save v(tri) v(triref) v(out) v(half) i(vddc)
 let vmid = 0
@@ -53,7 +57,8 @@ foreach rng 1 2
     let tper = 250u
     let tend = 1m
   end
-  let tmax = tper/500
+* step at most T/2000, because the output snaps within one step and a coarser grid quantises the delay
+  let tmax = tper/2000
   tran $&tmax $&tend 0 $&tmax
   let vmid = v(half)[0]
   let vh = vmid

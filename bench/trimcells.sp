@@ -105,7 +105,7 @@ while k < ncase
   let tdel = period/4
   let thigh = period/2 - 4e-9
   alter @vclk[pulse] = [ 0 $&vsup $&tdel 2e-9 2e-9 $&thigh $&period ]
-  let tstop = 2.75*period
+  let tstop = 4.75*period
   let tstep = period/1000
   let dnow = dcode[k]
   let enow = ecode[k]
@@ -114,9 +114,9 @@ while k < ncase
   tran $&tstep $&tstop
   set run = $curplot
 
-* measure the edges of the second period
-  meas tran tir when v(in)=$&vh rise=2
-  meas tran tif when v(in)=$&vh fall=2
+* measure the edges of the fourth period, once the code capacitors have settled
+  meas tran tir when v(in)=$&vh rise=4
+  meas tran tif when v(in)=$&vh fall=4
   meas tran tmr when v(mid)=$&vh rise=1 td=$&tir
   meas tran tmf when v(mid)=$&vh fall=1 td=$&tif
   meas tran tor when v(sqt)=$&vh rise=1 td=$&tir
@@ -129,15 +129,15 @@ while k < ncase
   let tmr = {$run}.tmr
   let tmf = {$run}.tmf
 
-* check that each cell delayed each edge, a latch that passes an edge straight through fails the case
-  let tmin = period/100
+* check that each cell delayed each edge, so a latch that passes an edge straight through fails the case. Code 0 leaves under 1 % of T, so the test asks for a thousandth.
+  let tmin = period/1000
   if tir < 0 or tif < 0 or tmr < tir + tmin or tmf < tif + tmin or tor < tmr + tmin or tof < tmf + tmin
     echo "error: edge missing or passed straight through in case $&k"
   else
     let ok[k] = 1
   end
-  let t0 = period
-  let t1 = 2*period
+  let t0 = 3*period
+  let t1 = 4*period
   setplot $run
   meas tran iduty_run avg vsdu#branch from=$&t0 to=$&t1
   meas tran idelay_run avg vsde#branch from=$&t0 to=$&t1

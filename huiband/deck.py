@@ -121,6 +121,12 @@ AOUT [triclk_d sqr_d valid_d {count_digital}] [triclk sqr valid {count_nodes}] t
 * channel
 XCH vdd 0 inp inn iref range rst_n triclk sqr {duty_pins} {delay_pins} spike rect channel
 
+* The triangle's mid-supply divider runs at a fraction of a nA, so its operating point is
+* started near mid-supply. Gear integration keeps trapezoidal ringing after each IAF reset off
+* the membrane, and a low gmin keeps the solver's conductance from leaking the membrane.
+.nodeset v(xch.xtri.mid)={run.vdd / 2:.9g} v(xch.xtri.mean)={run.vdd / 2:.9g} v(xch.tri)={run.vdd / 2:.9g} v(xch.triref)={run.vdd / 2:.9g}
+.option method=gear gmin=1e-15
+
 .control
 set num_threads=1
 save {saves}

@@ -48,10 +48,20 @@ def typical_header(header_text, vdd=1.8, temp=27, iref=5.0e-9):
     return text
 
 
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set ngbehavior=hsa
+"""
+
+
 def run(deck_text, folder, name):
-    """Run one deck in batch mode in its own folder and return the folder."""
+    """Run one deck in batch mode in its own folder and return the folder.
+
+    The kit's models need ngspice's HSPICE compatibility mode, which only a start-up file can set.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     deck.write_text(deck_text)
