@@ -111,7 +111,8 @@ while k < ncase
   let enow = ecode[k]
   let rnow = rng[k]
   echo "case $&k: duty code $&dnow, delay code $&enow, range $&rnow"
-  tran $&tstep $&tstop
+  let tmax = period/500
+  tran $&tstep $&tstop 0 $&tmax
   set run = $curplot
 
 * measure the edges of the fourth period, once the code capacitors have settled

@@ -26,7 +26,7 @@ XMND1 DNX NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=7.7 l=16 ad=2.23 as=2.23 pd=15
 XMND2 DNX NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=7.7 l=16 ad=2.23 as=2.23 pd=15.98 ps=15.98
 XMSD TRI DN DNX VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.4 ps=1.4
 * An 8 um dump switch holds DNX near 1.1 V, close to the top of TRI, which keeps the charge step at each down edge small.
-XMSV VDD DNB DNX VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.4 ps=1.4
+XMSV VDD DNB DNX VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.15 as=0.15 pd=1.6 ps=1.6
 
 * integrating capacitor
 * Sized with the pin loads for 200 mV peak-to-peak at the nominal leg current.
@@ -34,9 +34,9 @@ XCT TRI VSS sky130_fd_pr__cap_mim_m3_1 w=13 l=13
 
 * mean follower, first section
 * A fast section with about 15 mV of ripple, so the servo sees the mean with little delay.
-* Tails are single 0.42/20 devices, the smallest current the NMOS bias gives without a stack.
+* Tails are single 0.5/20 devices, the smallest current the NMOS bias gives without a stack. 0.42 um wide, the model does not converge at ss and 0 C.
 * The 2/4 input pairs keep the offset near 2 mV, and the 1/8 loads sit well inside the headroom at 1.62 V.
-XMT1 S1 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.4 ps=1.4
+XMT1 S1 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.6 ps=1.6
 XM1A D1 TRI S1 VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM1B MEAN MEAN S1 VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMP1A D1 D1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -46,7 +46,7 @@ XC1 MEAN VSS sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 
 * mean follower, second section
 * Its time constant of about two periods takes the ripple below 2 mV on TRIREF.
-XMT2 S2 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.4 ps=1.4
+XMT2 S2 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.6 ps=1.6
 XM2A D2 MEAN S2 VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM2B TRIREF TRIREF S2 VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMP2A D2 D2 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -57,7 +57,7 @@ XC2 TRIREF VSS sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 * servo transconductor
 * Proportional, with its output straight into TRI, because TRI already integrates the imbalance.
 * One tail unit sets a loop crossover near 0.4 of the first follower's pole, and a correction range of about 6 % of the up current.
-XMT3 S3 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.4 ps=1.4
+XMT3 S3 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.6 ps=1.6
 XM3A D3 MID S3 VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM3B TRI MEAN S3 VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMP3A D3 D3 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -10,11 +10,14 @@ XMIN INB IN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.6 
 XMSR RR INB IBIAS VDD sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.6 ps=1.6 ; on while IN is high, high-Vt to keep its leakage off the ramp
 XMSF RF IN IBIAS VDD sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.6 ps=1.6 ; on while IN is low
 
-* leg clamp
-* Once a ramp has passed its trip level, this NMOS takes the leg, so the leg's drain idles near 1 V
-* instead of falling to VSS. Its charge would otherwise kick the next ramp down far enough to trip
-* the detector at once on small codes. An NMOS follower loads the node far less than a PMOS diode.
-XMCL VDD VDD IBIAS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.15 as=0.15 pd=1.6 ps=1.6 ; long, carries the leg about 0.8 V below VDD
+* leg dump
+* Once OUT has followed IN, the leg's node is held at VDD through one of these series pairs, and
+* the active ramp recharges through its steering switch. The next ramp then meets a node already
+* at VDD, so no charge is shared and no kick can trip the detector early.
+XMDA1 DA INB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.6 ps=1.6 ; on while IN is high
+XMDA2 IBIAS QB DA VDD sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.6 ps=1.6 ; and OUT has risen
+XMDB1 DB IN VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.6 ps=1.6 ; on while IN is low
+XMDB2 IBIAS Q DB VDD sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.6 ps=1.6 ; and OUT has fallen
 
 * ramp precharge
 * Long high-Vt devices, because their off-state leakage adds to the leg at ff_hot.
@@ -72,7 +75,7 @@ XMER ENR VSS VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.5 l=10 ad=0.15 as=0.15 pd=1
 XMDR DETR RR ENR VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; standard Vt puts the trip level about 0.6 V below VDD. Short, wide or low-Vt devices trip on the steering kick
 XMXR DETR INB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; reset
 XMKR DETR DETBR ENR VDD sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.6 ps=1.6 ; feedback, behind the current cap
-XMIPR DETBR DETR VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.5 l=4 ad=0.15 as=0.15 pd=1.6 ps=1.6 ; weak, so the inverter trips near 0.3 V and its crossover current stays small
+XMIPR DETBR DETR VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.5 l=4 ad=0.15 as=0.15 pd=1.6 ps=1.6 ; weak, so the inverter trips near 0.3 V
 XMINR DETBR DETR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; strong, low trip point
 
 * falling-edge detector
@@ -82,13 +85,15 @@ XMEF ENF VSS VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.5 l=10 ad=0.15 as=0.15 pd=1
 XMDF DETF RF ENF VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; standard Vt puts the trip level about 0.6 V below VDD. Short, wide or low-Vt devices trip on the steering kick
 XMXF DETF IN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; reset
 XMKF DETF DETBF ENF VDD sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.6 ps=1.6 ; feedback, behind the current cap
-XMIPF DETBF DETF VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.5 l=4 ad=0.15 as=0.15 pd=1.6 ps=1.6 ; weak, so the inverter trips near 0.3 V and its crossover current stays small
+XMIPF DETBF DETF VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.5 l=4 ad=0.15 as=0.15 pd=1.6 ps=1.6 ; weak, so the inverter trips near 0.3 V
 XMINF DETBF DETF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; strong, low trip point
 
 * set-reset latch
-* Ratioed: the detectors' pull-downs overpower the weak cross-coupled pair, and only one detector is ever high.
-XMLS QB DETR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; set
-XMLR Q DETF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; reset
+* Ratioed: the detectors' pull-ups overpower the weak cross-coupled pair, and only one detector is
+* ever active. The latch follows DETB, not DET, so it moves only once the detector's feedback has
+* taken over. Driven from DET, it could start the leg dump first and leave both halves at mid-level.
+XMLS Q DETBR VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; set
+XMLR QB DETBF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; reset
 XMQP Q QB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.5 l=1 ad=0.15 as=0.15 pd=1.6 ps=1.6 ; weak
 XMQN Q QB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.15 as=0.15 pd=1.6 ps=1.6 ; weak
 XMBP QB Q VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.5 l=1 ad=0.15 as=0.15 pd=1.6 ps=1.6 ; weak
