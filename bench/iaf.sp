@@ -23,8 +23,8 @@ XBI inx 0 0 vdd vdd rect sky130_fd_sc_hd__buf_1
 XIAF vddi 0 rect iiaf spike iaf
 
 * Gear integration, because trapezoidal ringing after each reset edge adds charge to the membrane.
-* gmin is lowered because the default 1 pS across every junction puts about 2 pA onto the 32 fF membrane
-* during a hold, far more than a real junction leaks at 27 C, and that alone moves the -20 dBFS gain by 9 %.
+* gmin is lowered because the default 1 pS across every junction leaks the membrane during a hold
+* far more than a real junction does at 27 C, which alone moves the -20 dBFS gain by several percent.
 .option method=gear gmin=1e-15
 
 .control
