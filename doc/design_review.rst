@@ -18,8 +18,8 @@ the last column names the test or run that shows it.
      - serious
      - TRICLK reaches the triangle through a replica trim_duty and trim_delay at mid code, so CMP
        carries the same base delay as SQT. trim_delay is two-sided about its mid code.
-     - ``trim_a`` and ``trim_b`` print each edge's CMP-to-SQT error at mid codes, the computed
-       codes and ``codes_in_range`` for every sample. ``tests/test_trim.py`` checks the code
+     - ``trim_a`` and ``trim_b`` (``make long``) print each edge's CMP-to-SQT error at mid codes,
+       the computed codes and ``codes_in_range`` for every sample. ``tests/test_trim.py`` checks the code
        arithmetic with unequal rising and falling errors in both orders.
    * - A passive leak on TRI cannot hold both the slope and the level. The mean moves about
        150 mV per mV of mirror mismatch and clips at 1.62 V, and settles in about 20 ms.
@@ -38,7 +38,8 @@ the last column names the test or run that shows it.
      - serious
      - Codes are computed from one zero-input run with probe codes inside the same transient,
        and checked by one run. CLK is a digital source.
-     - CI prints its wall time. The README records it, with the longest single run.
+     - CI prints its wall time. The README records it, with the longest single run. The longest
+       whole-channel benches still exceed the plan's budget and run only under ``make long``.
    * - Full scale over the triangle amplitude drifts with PTAT and MIM corners, so codes from tt
        are 1.8 % of T off at ss_cold.
      - moderate
@@ -50,8 +51,9 @@ the last column names the test or run that shows it.
        reach it.
      - moderate
      - The trim cells' charging level is held within about 5 % over the corners.
-     - Bench ``offset_held`` trims a 40 mV comparator offset of each polarity at tt and holds the
-       codes at ss_cold and ff_hot.
+     - Bench ``offset_held`` (``make long``) trims a 40 mV comparator offset of each polarity at
+       tt and holds the codes at ss_cold and ff_hot. It has not been run yet, and the case stays
+       open in ``signoff/pending``, because the trim level is still a PMOS threshold.
    * - The contrast figure is infinite when a good trim leaves zero counts.
      - moderate
      - The zero-input count is taken as at least 1.
@@ -62,7 +64,8 @@ the last column names the test or run that shows it.
      - ``flow`` bench, figures ``logic_a_nw`` and ``logic_b_nw``.
    * - A plain contrast deck cannot get typical codes at the other corners.
      - moderate
-     - ``contrast`` is a command bench that computes the typical codes of its own sample.
+     - ``contrast`` (``make long``) is a command bench that computes the typical codes of its own
+       sample.
      - Row ``contrast`` and ``main_a``.
    * - DUTY with 5 bits at 1 % steps covers only 15.5 % of T, against 16 % for four sigma of
        offset.
@@ -78,7 +81,7 @@ the last column names the test or run that shows it.
      - moderate
      - Each level is held 30 ms on the window grid, and the figure comes from the window that
        starts 10 ms after the change.
-     - ``step`` and ``contrast`` benches.
+     - ``step`` and ``contrast`` benches (``make long``).
    * - Six IBIAS pins shared five bias legs, so one leg split between two trim cells.
      - moderate
      - One leg for each IBIAS pin, eight in all with the replica chain.

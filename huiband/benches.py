@@ -11,17 +11,21 @@ from pathlib import Path
 
 import numpy as np
 
-from . import deck, measure, spice, trim, waves
+from . import deck, logic_sim, measure, spice, trim, waves
 from .deck import CENTRE_HZ, PERIOD, ChannelRun, Segment
 
 ROOT = Path(__file__).resolve().parent.parent
 RELEASE = 20e-6
-SETTLE_PERIODS = 4
-MEASURE_PERIODS = 4
+SETTLE_PERIODS = 3
+MEASURE_PERIODS = 3
 PROBE_CODES = 8
 LEVEL_CHANGE = 30e-3
 VALID_TOLERANCE = 0.2e-3
 OFFSET_CASE = 40e-3
+POWER_SETTLE = {"a": 6e-3, "b": 2e-3}
+SUPPLY_RAMP = 100e-6
+STARTUP_RELEASE = 1e-3
+STARTUP_SPAN = 4e-3
 EDGE_VECTORS = ["v(xch.cmp)", "v(xch.sqt)", "v(rect)", "v(xch.tri)"]
 
 
@@ -46,7 +50,14 @@ def report(name, value):
     print(f"{name} = {value:.6g}", flush=True)
 
 
-def channel(context, header, vdd, band, segments, stop, name, saved, frequency=None, offset=0.0):
+def channel(context, header, vdd, band, segments, stop, name, saved, frequency=None, offset=0.0, count=False,
+            release=RELEASE, supply_ramp=0.0):
+    """One whole-channel transient, with the logic run in Icarus around it.
+
+    Returns the saved waveforms, and the window counts when count is set.
+    """
+    folder = context.folder / name
+    clocks = logic_sim.run(folder / "clock", band, release, stop)
     run = ChannelRun(
         header=header,
         netlist=context.netlist,
@@ -56,12 +67,21 @@ def channel(context, header, vdd, band, segments, stop, name, saved, frequency=N
         segments=segments,
         stop=stop,
         frequency=frequency or CENTRE_HZ[band],
-        release=RELEASE,
-        saved=saved,
+        release=release,
+        saved=saved + (["v(spike)"] if count else []),
+        supply_ramp=supply_ramp,
         offset=offset,
+        triclk=logic_sim.pwl_points(clocks["triclk"], vdd),
+        sqr=logic_sim.pwl_points(clocks["sqr"], vdd),
     )
-    folder = spice.run(deck.build(run), context.folder / name, name)
-    return waves.read_wrdata(folder / "waves.txt", saved)
+    spice.run(deck.build(run), folder, name)
+    data = waves.read_wrdata(folder / "waves.txt", run.saved)
+    if not count:
+        return data, None
+    spikes = measure.crossings(data["time"], data["v(spike)"], vdd / 2, True)
+    print(f"{len(spikes)} spikes in the run", flush=True)
+    counted = logic_sim.run(folder / "count", band, release, stop, spikes)["valid"]
+    return data, counted
 
 
 def window_edges(data, vector, start, stop, vdd, rising):
@@ -99,7 +119,7 @@ def probe(context, band, offset=0.0, name=None):
         Segment(duty_start, trim.DUTY_MID + PROBE_CODES, trim.DELAY_MID),
         Segment(delay_start, trim.DUTY_MID, trim.DELAY_MID + PROBE_CODES),
     ]
-    data = channel(
+    data, _ = channel(
         context, context.typical, 1.8, band, segments, stop, name or f"probe_{band}", EDGE_VECTORS, offset=offset
     )
     mid = edge_report(data, mid_start, duty_start, 1.8, period)
@@ -131,7 +151,7 @@ def held(context, header, vdd, band, codes, name, offset=0.0):
     start = RELEASE + SETTLE_PERIODS * period
     stop = start + MEASURE_PERIODS * period
     segments = [Segment(0.0, codes.duty_code, codes.delay_code)]
-    data = channel(context, header, vdd, band, segments, stop, name, EDGE_VECTORS, offset=offset)
+    data, _ = channel(context, header, vdd, band, segments, stop, name, EDGE_VECTORS, offset=offset)
     edges = edge_report(data, start, stop, vdd, period)
     pp = triangle_pp(data, start, stop)
     return {
@@ -180,11 +200,6 @@ wrdata gain.txt gain
     return float(data["frequency"][peak]), float(data["gain"][peak])
 
 
-def windows(data, vdd):
-    bits = [data[f"v(count{bit})"] for bit in range(13)]
-    return measure.window_counts(data["time"], data["v(valid)"], bits, vdd)
-
-
 def level_windows(context, header, vdd, band, codes, levels, frequency, name):
     """Hold each level for 30 ms on the window grid and read one window for each.
 
@@ -196,9 +211,7 @@ def level_windows(context, header, vdd, band, codes, levels, frequency, name):
         for index, level in enumerate(levels)
     ]
     stop = RELEASE + len(levels) * LEVEL_CHANGE + VALID_TOLERANCE
-    saved = ["v(rect)"] + deck.WINDOW_VECTORS
-    data = channel(context, header, vdd, band, segments, stop, name, saved, frequency)
-    counted = windows(data, vdd)
+    _, counted = channel(context, header, vdd, band, segments, stop, name, ["v(rect)"], frequency, count=True)
     for when, total in counted:
         print(f"window ending {1e3 * when:.3f} ms: {total} counts", flush=True)
     return [
@@ -266,15 +279,24 @@ def bench_channel_b(context):
 
 
 def bench_power(context):
+    """Mean supply current at full scale times VDD, over whole tone and triangle periods.
+
+    The mean is taken after the biquad has rung up (over three of its 2Q/w0 time constants), over
+    one tone period, which holds eight triangle periods. The reference's output device is on the
+    channel's supply, so the reference current is counted.
+    """
     mid = trim.TrimResult(trim.DUTY_MID, trim.DELAY_MID, float("nan"), True)
     for band in ("a", "b"):
         own = held(context, context.header, context.vdd, band, mid, f"held_{band}")
         level, frequency = full_scale(context, context.header, context.vdd, band, own["pp"])
+        span = 8 * PERIOD[band]
+        start = RELEASE + POWER_SETTLE[band]
         segments = [Segment(0.0, mid.duty_code, mid.delay_code, level)]
-        start = RELEASE + LEVEL_CHANGE - 20e-3
-        stop = RELEASE + LEVEL_CHANGE
-        data = channel(context, context.header, context.vdd, band, segments, stop, f"power_{band}", ["i(vdd)"], frequency)
-        current = -measure.mean_over_periods(data["time"], data["i(vdd)"], start, 20e-3, 1)
+        data, _ = channel(
+            context, context.header, context.vdd, band, segments, start + span, f"power_{band}", ["i(vdd)"],
+            frequency,
+        )
+        current = -measure.mean_over_periods(data["time"], data["i(vdd)"], start, span, 1)
         report(f"channel_{band}_nw", 1e9 * current * context.vdd)
 
 
@@ -289,6 +311,19 @@ def bench_offset_held(context):
         report(f"duty_{label}_pct", after["duty"])
 
 
+def bench_startup(context):
+    """Supply and reference ramp with reset held, then release: time until TRIREF has settled."""
+    mid = trim.TrimResult(trim.DUTY_MID, trim.DELAY_MID, float("nan"), True)
+    for band in ("a", "b"):
+        stop = STARTUP_RELEASE + STARTUP_SPAN
+        data, _ = channel(
+            context, context.header, context.vdd, band, [Segment(0.0, mid.duty_code, mid.delay_code)], stop,
+            f"startup_{band}", ["v(xch.triref)"], release=STARTUP_RELEASE, supply_ramp=SUPPLY_RAMP,
+        )
+        settle = measure.settle_time(data["time"], data["v(xch.triref)"], STARTUP_RELEASE, 2e-3, 1e-3)
+        report(f"settle_{band}_ms", 1e3 * settle)
+
+
 BENCHES = {
     "trim_a": lambda context: bench_trim(context, "a"),
     "trim_b": lambda context: bench_trim(context, "b"),
@@ -297,6 +332,7 @@ BENCHES = {
     "channel_b": bench_channel_b,
     "power": bench_power,
     "offset_held": bench_offset_held,
+    "startup": bench_startup,
 }
 
 

@@ -8,7 +8,6 @@ PERIOD = {"a": 16 / CLOCK_HZ, "b": 4 / CLOCK_HZ}
 CENTRE_HZ = {"a": 500.0, "b": 2000.0}
 PIN_EDGE = 10e-9
 LEVEL_EDGE = 20e-6
-WINDOW_VECTORS = ["v(valid)"] + [f"v(count{bit})" for bit in range(13)]
 
 
 @dataclass
@@ -35,6 +34,9 @@ class ChannelRun:
     saved: list = field(default_factory=lambda: ["v(rect)"])
     step: float = 0.5e-6
     offset: float = 0.0
+    supply_ramp: float = 0.0
+    triclk: list = field(default_factory=lambda: [(0.0, 0.0)])
+    sqr: list = field(default_factory=lambda: [(0.0, 0.0)])
 
 
 def channel_text(root, offset):
@@ -77,10 +79,9 @@ def build(run):
             pins.append(f"V{name.upper()}{bit} {name}{bit} 0 {pwl(stepped(run.segments, level, PIN_EDGE))}")
     duty_pins = " ".join(f"duty{bit}" for bit in range(6))
     delay_pins = " ".join(f"delay{bit}" for bit in range(5))
-    count_digital = " ".join(f"count{bit}_d" for bit in reversed(range(13)))
-    count_nodes = " ".join(f"count{bit}" for bit in reversed(range(13)))
     level = pwl(stepped(run.segments, lambda segment: segment.level, LEVEL_EDGE))
     saves = " ".join(run.saved)
+    supply = f"{run.vdd:.9g}" if run.supply_ramp == 0 else pwl([(0.0, 0.0), (run.supply_ramp, run.vdd)])
     return f"""huiband channel run, range {run.band.upper()}
 .include {run.header}
 .include {run.netlist}
@@ -89,7 +90,7 @@ def build(run):
 .include {root}/bench/host.spice
 
 * supply, reference and range
-VDD vdd 0 {run.vdd:.9g}
+VDD vdd 0 {supply}
 XREF vdd iref host_iref
 VRANGE range 0 {range_level:.9g}
 
@@ -108,15 +109,9 @@ RINN inn_host inn 10k
 * reset from the host
 VRST rst_n 0 pwl(0 0 {run.release:.9g} 0 {run.release + 20e-9:.9g} {run.vdd:.9g})
 
-* logic in Icarus
-.model logic d_cosim simulation="ivlng" sim_args=["{root}/build/rtl/huiband_logic.vvp"]
-.model to_digital adc_bridge in_low={0.3 * run.vdd:.4g} in_high={0.7 * run.vdd:.4g}
-.model to_analog dac_bridge out_low=0 out_high={run.vdd:.9g} t_rise=2n t_fall=2n
-.model clock d_osc cntl_array=[-1 1] freq_array=[{CLOCK_HZ:.9g} {CLOCK_HZ:.9g}]
-ACLK 0 clk clock
-AIN [rst_n range spike] [rst_d range_d spike_d] to_digital
-ALOGIC [clk rst_d range_d spike_d] [triclk_d sqr_d valid_d {count_digital}] logic
-AOUT [triclk_d sqr_d valid_d {count_digital}] [triclk sqr valid {count_nodes}] to_analog
+* TRICLK and SQR as the logic made them in Icarus, with real edges
+VTRICLK triclk 0 {pwl(run.triclk)}
+VSQR sqr 0 {pwl(run.sqr)}
 
 * channel
 XCH vdd 0 inp inn iref range rst_n triclk sqr {duty_pins} {delay_pins} spike rect channel

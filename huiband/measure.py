@@ -99,3 +99,19 @@ def edge_errors(cmp_edges, sqt_edges, period):
         nearest = sqt_edges[np.argmin(np.abs(sqt_edges - edge))]
         errors.append((edge - nearest + period / 2) % period - period / 2)
     return float(np.mean(errors))
+
+
+def settle_time(time, value, start, tolerance, final_span):
+    """Time from start until value stays within tolerance of its mean over the last final_span."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time[-1] - final_span <= start:
+        raise MeasureError("the run is too short to tell a final value")
+    final = float(np.mean(value[time >= time[-1] - final_span]))
+    outside = np.nonzero((time >= start) & (np.abs(value - final) > tolerance))[0]
+    if len(outside) == 0:
+        return 0.0
+    last = outside[-1]
+    if last + 1 >= len(time):
+        raise MeasureError("the value never settles within the run")
+    return float(time[last + 1] - start)

@@ -35,6 +35,15 @@ def test_range_b_and_test_offset():
     assert "VTESTOFFSET OUTP_TEST OUTP -0.04" in text
 
 
+def test_clock_sources_follow_the_logic():
+    segments = [deck.Segment(0.0, 32, 16)]
+    run = deck.ChannelRun("h.spice", "c.spice", deck.Path(__file__).parent.parent, "a", 1.8, segments, 1e-3,
+                          triclk=[(0.0, 0.0), (2.34e-5, 0.0), (2.34e-5 + 2e-9, 1.8)])
+    text = deck.build(run)
+    assert "VTRICLK triclk 0 pwl(0 0 2.34e-05 0 2.3402e-05 1.8)" in text
+    assert "d_cosim" not in text
+
+
 def test_no_offset_leaves_the_channel_alone():
     segments = [deck.Segment(0.0, 32, 16)]
     run = deck.ChannelRun("h.spice", "c.spice", deck.Path(__file__).parent.parent, "a", 1.8, segments, 1e-3)

@@ -126,3 +126,23 @@ def test_edge_errors_sign_and_wrap():
 def test_edge_errors_refuse_no_edges():
     with pytest.raises(measure.MeasureError):
         measure.edge_errors([], [1.0], 1.0)
+
+
+def test_settle_time_of_a_known_decay():
+    time = np.linspace(0, 10e-3, 10001)
+    value = 0.9 + 0.05 * np.exp(-(time - 1e-3) / 1e-3) * (time >= 1e-3)
+    # 50 mV decays to 2 mV after ln(25) time constants
+    assert measure.settle_time(time, value, 1e-3, 2e-3, 1e-3) == pytest.approx(1e-3 * math.log(25), rel=0.01)
+
+
+def test_settle_time_is_zero_when_always_settled():
+    time = np.linspace(0, 5e-3, 501)
+    assert measure.settle_time(time, np.full_like(time, 0.9), 1e-3, 2e-3, 1e-3) == 0.0
+
+
+def test_settle_time_refuses_a_value_that_never_settles():
+    time = np.linspace(0, 5e-3, 501)
+    value = 0.9 + 0.01 * np.sign(np.sin(2 * np.pi * 1e3 * time))
+    value[-1] = 1.5
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(time, value, 1e-3, 2e-3, 1e-3)

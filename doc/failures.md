@@ -18,6 +18,49 @@ Each entry is a failure met while the design was built, with its cause and the f
 - The pseudo-resistor's charge model at zero Vds gives different AC and transient capacitance, which corrupted an AC-based compression figure. The device is smaller, the bootstrap capacitors are larger, and compression is measured in transient only.
 - Devices 0.42 um wide fail the model's parameter check at ss. Every device in the cell is at least 0.5 um wide.
 
+## Triangle
+
+- Unused bias legs left floating in the bench gave a singular operating point at ss_cold. Unused legs are now tied to the bench supply.
+- A six-diode mid-supply stack ran at fA, and switch leakage pulled MID to 0.78 V. Two high-Vt composite diodes 40 um long now split the supply at 0.27 nA (tt).
+- Drain-switched current sources let their drains collapse and dumped 7 to 15 fC onto TRI at each edge, so the servo ran out of range (mean 0.4 V, slope error -33 %). Switching at the sources disturbed the bias lines instead. The up source is now always on, and a double-size down sink is steered between TRI and a dump to VDD.
+- With a 0.5 um dump switch the sink's drain idled at 1.18 V and each down edge gave -2.7 % slope error. An 8 um dump switch brought it to -0.6 %.
+- A systematic sink excess gave a -40 mV mean offset. The sink units are now 7.7 um wide.
+- A diode-degenerated servo pair left its tail singular at ss_cold, because two Vgs drops do not fit under 0.81 V. A plain pair with one tail unit replaced it.
+- Tails 0.42 um wide and 20 um long stopped the operating point at ss and 0 C (a model limit). They are now 0.5 um wide.
+
+## Integrate-and-fire converter
+
+- Regular-Vt PMOS logic leaked about 240 pA a gate. The logic now uses high-Vt PMOS.
+- A threshold that followed Vth and temperature spread the full-scale count from 208 (ss_cold) to 476 (ff_hot), and range B read 13 % low. The threshold is now a kT/q level from a stack of bias units, with a cascoded detector, and the count spreads from 252 to 380.
+- The operating point settled in the middle of the one-shot ring and drew 8 uA. The reset is now forced while IN is low.
+- A reset that removed the detector's cause before it had committed left the membrane partly reset. A NOR latch set by FIRE now holds the reset, restored from a delayed copy of Q.
+- The full-strength feedback beat a partly-on reset and held Q near 0.7 V at 10 uA. The feedback is now current-limited from IBIAS. The same state still occurs at ss_cold in range B, once or twice a run.
+- IN's edges kicked the floating source of the IN switch and fired false spikes. The switch now sits on the drain side.
+- The bias node G moved 20 to 60 mV at each spike through the threshold device's gate. G now carries 200 fF of MIM.
+
+## Comparator
+
+- The mirror-load output rested near a rail and took 9.6 us (4 % of T) to recover after each crossing. Clamps between X and Y, and later an NMOS follower from Z to Y, hold Y near its trip point.
+- On the triangle's rising edge, Z fell on a 4-unit sink alone, 2.5 times slower than the other edge (3.9 % of T against 2 %). The follower, a smaller load and a PMOS hysteresis switch driven by ZB brought it to 2.04 % (range A) and 2.12 % (range B) at tt.
+- Followers on both sides of Y together with the MIM snap from OUT to Z chattered on the slow edge. Only the NMOS follower was kept.
+- A narrow long NMOS (0.42 um by 20 um) does not converge at ss and 0 C. The long devices are 0.5 um wide or split.
+
+## Trim cells
+
+- The first cells held a unit MIM for each step (190 capacitors and 268 MOS in the four cells), so they cost 60 % of the channel's equations and simulated at about 9 CPU-minutes for 5 ms of channel time. They also jittered by up to 50 us in the channel, because their latches flipped numerically. They were replaced by cells with one steered leg ramp for each edge and one MIM a bit (`m=2^k`).
+- The kit's MIM edge term (0.15 um a side, 0.055 to 0.245 over the corners) would break binary ratios by up to 15 % with scaled plates. Each bit is a 1 um unit with `m=2^k`.
+- A floating detector node on a low-Vt PMOS tripped at once. The detector is a standard-Vt PMOS.
+- Once a ramp bottomed out, the leg's drain fell to VSS, and its charge kicked the next ramp down by 0.25 V, which tripped the detector at once. A clamp reduced the kick but did not remove it. The leg's node is now held at VDD once OUT has followed IN, so the next ramp meets no charge at all.
+- Each switched-in code capacitor added about 2 fF of switch channel, so code 31 acted like code 34. The switches are now at minimum length.
+- A detector node lingering near 0.35 V drew about 0.6 uA through its inverter for a microsecond at each trip (4 nA average a cell). The inverter now trips near 0.3 V, and the detector is capped near 1 uA.
+- A switched enable device on the detector let its node float to 2.1 V, and that charge tripped the detector on the next edge. It is now an always-on current limiter.
+- With the latch driven from the detector node, the leg dump could start before the detector had snapped, and both halves hung at mid-level. The latch now follows the snapped inverter output.
+- Steps of 1.1 % and 0.55 % of T with unit legs exceeded the 1 % and 0.5 % targets. The four trim legs now carry 1.35 units.
+
+## Whole-channel benches
+
+- The command benches first ran their decks without ngspice's HSPICE compatibility mode, which the kit's models need, so those runs were invalid. Each run folder now gets its own start-up file.
+
 ## Logic
 
 - The stock flow stopped at clock-tree synthesis with its hold-buffer limit reached. A 1 ns clock uncertainty applied to hold as well as setup. The uncertainty is now 1 ns for setup and 0.05 ns for hold, and the SDC carries the 5 % derate, so the flow repairs against the sign-off condition.
