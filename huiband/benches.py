@@ -7,6 +7,7 @@ or a measure fails.
 import argparse
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -240,8 +241,8 @@ def bench_trim(context, band):
 def full_scale(context, header, vdd, band, pp):
     """Differential input peak and frequency that give full scale at the comparator."""
     frequency, gain = filter_peak(context, header, vdd, band)
-    report("fc_hz", frequency)
-    report("gain_db", 20 * np.log10(gain))
+    report(f"fc_{band}_hz", frequency)
+    report(f"gain_{band}_db", 20 * np.log10(gain))
     return 0.5 * pp / gain, frequency
 
 
@@ -278,6 +279,13 @@ def bench_channel_b(context):
     report("fs_counts", full)
 
 
+def both_bands(work):
+    """Run one band's work for A and B side by side, one ngspice each, and return both results."""
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        futures = {band: pool.submit(work, band) for band in ("a", "b")}
+        return {band: future.result() for band, future in futures.items()}
+
+
 def bench_power(context):
     """Mean supply current at full scale times VDD, over whole tone and triangle periods.
 
@@ -286,7 +294,8 @@ def bench_power(context):
     channel's supply, so the reference current is counted.
     """
     mid = trim.TrimResult(trim.DUTY_MID, trim.DELAY_MID, float("nan"), True)
-    for band in ("a", "b"):
+
+    def power(band):
         own = held(context, context.header, context.vdd, band, mid, f"held_{band}")
         level, frequency = full_scale(context, context.header, context.vdd, band, own["pp"])
         span = 8 * PERIOD[band]
@@ -296,7 +305,9 @@ def bench_power(context):
             context, context.header, context.vdd, band, segments, start + span, f"power_{band}", ["i(vdd)"],
             frequency,
         )
-        current = -measure.mean_over_periods(data["time"], data["i(vdd)"], start, span, 1)
+        return -measure.mean_over_periods(data["time"], data["i(vdd)"], start, span, 1)
+
+    for band, current in both_bands(power).items():
         report(f"channel_{band}_nw", 1e9 * current * context.vdd)
 
 
@@ -314,14 +325,17 @@ def bench_offset_held(context):
 def bench_startup(context):
     """Supply and reference ramp with reset held, then release: time until TRIREF has settled."""
     mid = trim.TrimResult(trim.DUTY_MID, trim.DELAY_MID, float("nan"), True)
-    for band in ("a", "b"):
+
+    def settle(band):
         stop = STARTUP_RELEASE + STARTUP_SPAN
         data, _ = channel(
             context, context.header, context.vdd, band, [Segment(0.0, mid.duty_code, mid.delay_code)], stop,
             f"startup_{band}", ["v(xch.triref)"], release=STARTUP_RELEASE, supply_ramp=SUPPLY_RAMP,
         )
-        settle = measure.settle_time(data["time"], data["v(xch.triref)"], STARTUP_RELEASE, 2e-3, 1e-3)
-        report(f"settle_{band}_ms", 1e3 * settle)
+        return measure.settle_time(data["time"], data["v(xch.triref)"], STARTUP_RELEASE, 2e-3, 1e-3)
+
+    for band, time in both_bands(settle).items():
+        report(f"settle_{band}_ms", 1e3 * time)
 
 
 BENCHES = {
@@ -344,7 +358,7 @@ def main(argv=None):
     print(f"bench {arguments.bench} at {context.corner}", flush=True)
     try:
         BENCHES[arguments.bench](context)
-    except (spice.SpiceError, measure.MeasureError, waves.WaveError) as error:
+    except (spice.SpiceError, measure.MeasureError, waves.WaveError, logic_sim.LogicError) as error:
         print(f"bench {arguments.bench} failed: {error}", file=sys.stderr, flush=True)
         return 1
     return 0
