@@ -42,6 +42,14 @@ Run the tests of the measurement code and the model:
 
 `make sim BENCH=filter_a CORNER=ss_cold` runs one bench at one corner, and `make signoff` runs every check at every corner, as CI does.
 
+## How the whole-channel benches work
+
+The whole-channel benches (`huiband/benches.py`) are command benches. Each one builds plain ngspice decks around `circuit/channel.spice`, with the corner's header and netlist from signoff, and prints its figures. The logic runs in Icarus in two passes around each ngspice run: the first makes TRICLK and SQR from CLK, RST_N and RANGE, which enter the channel through kit buffers, and the second counts the SPIKE edges that ngspice wrote. The logic has no other path from the analog side, so this is the same circuit as a co-simulation. ngspice's d_cosim was tried first, but it cannot abandon a rejected timestep, and on the whole channel it lost clock edges.
+
+Note that the power bench takes the mean supply current over one tone period (eight triangle periods) after the biquad has rung up for three of its 2Q/w0 time constants, rather than over a whole 20 ms window, because a full-scale millisecond of the channel costs about 1.5 CPU-minutes.
+
+The benches that need a 30 or 60 ms whole-channel run (`step`, `contrast`, `channel_b`) and the trim benches with ten mismatch samples at three corners (`trim_a`, `trim_b`, `offset_held`) are in `long/huiband_long.toml` and run under `make long`, outside CI. Their rows stand in `signoff/pending` until they run in CI.
+
 ## Layout of the project
 
 | Folder | Contents |
