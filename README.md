@@ -48,7 +48,7 @@ The whole-channel benches (`huiband/benches.py`) are command benches. Each one b
 
 Note that the power bench takes the mean supply current over one tone period (eight triangle periods) after the biquad has rung up for three of its 2Q/w0 time constants, rather than over a whole 20 ms window, because a full-scale millisecond of the channel costs about 1.5 CPU-minutes.
 
-The benches that need a 30 or 60 ms whole-channel run (`step`, `contrast`, `channel_b`) and the trim benches with ten mismatch samples at three corners (`trim_a`, `trim_b`, `offset_held`) are in `long/huiband_long.toml` and run under `make long`, outside CI. Their rows stand in `signoff/pending` until they run in CI.
+The benches that need a 30 or 60 ms whole-channel run (`step`, `contrast`, `channel_b`), the start-up bench, and the trim benches with ten mismatch samples at three corners (`trim_a`, `trim_b`, `offset_held`) are in `long/huiband_long.toml` and run under `make long`, outside CI. Their rows stand in `signoff/pending` until they run in CI.
 
 ## Layout of the project
 
