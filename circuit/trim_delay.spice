@@ -6,7 +6,8 @@ XMIP INB IN VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.15 ad=0.15 as=0.15 pd=
 XMIN INB IN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.6 ps=1.6 ; minimum
 
 * leg steered to the ramp of the coming edge
-* The leg itself discharges the ramps, so a step is a fixed share of the triangle's own slope and the cell draws no current of its own.
+* The leg itself discharges the ramps, so a step is a fixed share of the triangle's own slope.
+* Apart from the leg, the cell draws only its switching charge.
 XMSR RR INB IBIAS VDD sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.6 ps=1.6 ; on while IN is high, high-Vt to keep its leakage off the ramp
 XMSF RF IN IBIAS VDD sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.6 ps=1.6 ; on while IN is low
 
@@ -24,8 +25,6 @@ XMDB2 IBIAS Q DB VDD sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.5 ad=0.15 as=0.15 pd=
 XMPR RR IN VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.5 l=1 ad=0.15 as=0.15 pd=1.6 ps=1.6 ; charges the rising ramp while IN is low
 XMPF RF INB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.5 l=1 ad=0.15 as=0.15 pd=1.6 ps=1.6 ; charges the falling ramp while IN is high
 
-* code capacitors, one 1 um unit times 2^k a bit
-* Units rather than scaled plates, because the kit's MIM edge term would break binary ratios by up to 15 % over the corners.
 * code inverters
 XMCP0 DB0 D0 VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.6 ps=1.6 ; static
 XMCN0 DB0 D0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.6 ps=1.6 ; static
@@ -38,6 +37,9 @@ XMCN3 DB3 D3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.6 
 XMCP4 DB4 D4 VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.6 ps=1.6 ; static
 XMCN4 DB4 D4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.6 ps=1.6 ; static
 
+* code capacitors, one 1 um unit times 2^k a bit
+* Units rather than scaled plates, because the kit's MIM edge term would break binary ratios by up
+* to 15 % over the corners.
 * Each bit joins both ramps, so a code step delays both edges alike.
 XMRS0 RR DB0 CR0 VDD sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.6 ps=1.6 ; PMOS passes the ramp's high range, shortest so its channel adds little to the ramp
 XCR0 CR0 VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=1
