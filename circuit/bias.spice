@@ -24,7 +24,7 @@ XMSG GSW RANGE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58
 XML1 I_FILT IREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XML2 I_TRI IREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XML3 I_CMP IREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* The trim legs carry 1.35 units, which sets the trim steps near 0.7 % (DUTY) and 0.35 % (DELAY) of T.
+* The trim legs carry 1.35 units, which sets the trim steps near 0.8 % (DUTY) and 0.4 % (DELAY) of T.
 XML4 I_DUTY IREF VSS VSS sky130_fd_pr__nfet_01v8 w=5.4 l=10 ad=1.57 as=1.57 pd=11.38 ps=11.38
 XML5 I_DELAY IREF VSS VSS sky130_fd_pr__nfet_01v8 w=5.4 l=10 ad=1.57 as=1.57 pd=11.38 ps=11.38
 XML6 I_DUTYR IREF VSS VSS sky130_fd_pr__nfet_01v8 w=5.4 l=10 ad=1.57 as=1.57 pd=11.38 ps=11.38
