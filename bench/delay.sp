@@ -10,7 +10,7 @@ VDDC vddc 0 {vdd}
 XREF vdd iref host_iref
 VRANGE range 0 {rangev}
 VHALF half 0 {vdd/2}
-XBIAS vdd 0 iref range ifilt itri icmp vdd vdd vdd vdd vdd bias
+XBIAS vdd 0 iref range ifilt itri icmp vdd vdd vdd vdd bias
 
 * triangle clock and reset through kit buffers
 * The clock runs from a quarter period before release, so the first phase after release is a quarter period high.
@@ -24,10 +24,10 @@ XTRI vdd 0 triclk rst_n itri tri triref triangle
 VCM cm 0 0.9
 RIP cm inp 10k
 RIN cm inn 10k
-XFILT vdd 0 inp inn outp outn ifilt biquad
+XFILT vdd 0 inp inn outp outn ifilt outcm biquad
 
 * comparator under test on its own supply, XOR as its load
-XCMP vddc 0 outp outn tri triref icmp out comparator
+XCMP vddc 0 outp outn tri triref icmp trimp trimn out comparator
 XLOAD vdd 0 out 0 rect xor2
 
 * start the mid-supply nodes near VDD/2

@@ -9,13 +9,13 @@ VRANGE range 0 0
 VNOM nom 0 {iref}
 
 * bias cell, unused legs parked on the supply
-XBIAS vdd 0 iref range ifilt vdd icmp vdd vdd vdd vdd vdd bias
+XBIAS vdd 0 iref range ifilt vdd icmp vdd vdd vdd vdd bias
 
 * comparator as the load
 * TRI sits 100 mV (the triangle peak) above TRIREF, so the comparator rests decided, as it does for most of each triangle period. Exactly balanced, its Miller-boosted input would load the AC run with a metastable operating point.
 VHALF half 0 {vdd/2}
 VTOP tri half 0.1
-XCMP vdd 0 outp outn tri half icmp cmpout comparator
+XCMP vdd 0 outp outn tri half icmp trimp trimn cmpout comparator
 
 * MIM probe for the full-scale level
 VCAP cprobe 0 dc 0 ac 1
@@ -35,7 +35,7 @@ RIP sip inp 10k
 RIN sin inn 10k
 
 * device under test
-XDUT vddf 0 inp inn outp outn ifilt biquad
+XDUT vddf 0 inp inn outp outn ifilt outcm biquad
 
 .control
 * operating point

@@ -12,7 +12,7 @@ VRANGE range 0 {rangev}
 VHALF half 0 {vdd/2}
 
 * unused legs return to the bench supply
-XBIAS vdd 0 iref range vdd vdd vdd vdd vdd vdd vdd iiaf bias
+XBIAS vdd 0 iref range vdd vdd vdd vdd vdd vdd iiaf bias
 
 * rectifier output through a kit buffer, low until start
 VIN inx 0 pulse(0 {vdd} {start} 2n 2n {duty*period-2n} {period})

@@ -7,12 +7,12 @@ Biquad passband noise against full scale, both ranges
 VDD vdd 0 {vdd}
 XREF vdd iref host_iref
 VRANGE range 0 0
-XBIAS vdd 0 iref range ifilt vdd icmp vdd vdd vdd vdd vdd bias
+XBIAS vdd 0 iref range ifilt vdd icmp vdd vdd vdd vdd bias
 
 * comparator as the load, decided as in the filter benches
 VHALF half 0 {vdd/2}
 VTOP tri half 0.1
-XCMP vdd 0 outp outn tri half icmp cmpout comparator
+XCMP vdd 0 outp outn tri half icmp trimp trimn cmpout comparator
 
 * audio input, 10 kOhm a side
 VIP sip 0 dc 0.9 ac 0.5
@@ -21,7 +21,7 @@ RIP sip inp 10k
 RIN sin inn 10k
 
 * device under test
-XDUT vdd 0 inp inn outp outn ifilt biquad
+XDUT vdd 0 inp inn outp outn ifilt outcm biquad
 
 .control
 op

@@ -12,7 +12,7 @@ VRANGE range 0 {rangev}
 VHALF half 0 {vdd/2}
 
 * unused legs return to the bench supply
-XBIAS vdd 0 iref range vdd itri vdd vdd vdd vdd vdd vdd bias
+XBIAS vdd 0 iref range vdd itri vdd vdd vdd vdd vdd bias
 
 * clock and reset through kit buffers
 * The clock runs from a quarter period before release, so the first phase after release is a quarter period high.

@@ -1,5 +1,5 @@
 * Bias mirror
-.subckt bias VDD VSS IREF RANGE I_FILT I_TRI I_CMP I_DUTY I_DELAY I_DUTYR I_DELAYR I_IAF
+.subckt bias VDD VSS IREF RANGE I_FILT I_TRI I_CMP I_SQ I_DUTY I_DELAY I_IAF
 
 * range decode
 * Long-channel inverter, because RANGE is static and only leakage matters.
@@ -24,14 +24,12 @@ XMSG GSW RANGE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58
 XML1 I_FILT IREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XML2 I_TRI IREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XML3 I_CMP IREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* The trim legs carry 1.35 units, which sets the trim steps near 0.8 % (DUTY) and 0.4 % (DELAY) of T.
-XML4 I_DUTY IREF VSS VSS sky130_fd_pr__nfet_01v8 w=5.4 l=10 ad=1.57 as=1.57 pd=11.38 ps=11.38
-XML5 I_DELAY IREF VSS VSS sky130_fd_pr__nfet_01v8 w=5.4 l=10 ad=1.57 as=1.57 pd=11.38 ps=11.38
-XML6 I_DUTYR IREF VSS VSS sky130_fd_pr__nfet_01v8 w=5.4 l=10 ad=1.57 as=1.57 pd=11.38 ps=11.38
-XML7 I_DELAYR IREF VSS VSS sky130_fd_pr__nfet_01v8 w=5.4 l=10 ad=1.57 as=1.57 pd=11.38 ps=11.38
-XML8 I_IAF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XML4 I_SQ IREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XML5 I_DUTY IREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XML6 I_DELAY IREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XML7 I_IAF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * wire load
-* The gate line runs past twelve devices.
+* The gate line runs past eleven devices.
 CWG IREF VSS 20f
 .ends bias

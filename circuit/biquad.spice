@@ -1,5 +1,5 @@
 * Bandpass biquad
-.subckt biquad VDD VSS INP INN OUTP OUTN IBIAS
+.subckt biquad VDD VSS INP INN OUTP OUTN IBIAS OUTCM
 
 * leg diode, two PMOS units
 * A unit (2/20) carries half the leg, 0.7 nA in range A. Long and 40 um2, because mirror mismatch moves fc directly.
@@ -91,6 +91,9 @@ XC1N INP DN sky130_fd_pr__cap_mim_m3_1 w=68 l=68
 * output capacitors
 XC2P OUTP VSS sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 XC2N OUTN VSS sky130_fd_pr__cap_mim_m3_1 w=45 l=45
+
+* quiet common-mode reference
+RCM OUTCM Y 1
 
 * wire loads
 CWIB IBIAS VSS 10f

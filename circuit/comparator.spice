@@ -1,5 +1,5 @@
 * Differential-difference comparator
-.subckt comparator VDD VSS INP INN TRI TRIREF IBIAS OUT
+.subckt comparator VDD VSS INP INN TRI TRIREF IBIAS TRIMP TRIMN OUT
 
 * bias
 XMPB IBIAS IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; leg diode, long for a quiet gate line
@@ -49,6 +49,10 @@ XMAN ZB Z VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.4 ps=1
 XMBP OUT ZB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4 ; minimum, drives the XOR
 XMBN OUT ZB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4 ; minimum, drives the XOR
 XCF OUT Z sky130_fd_pr__cap_mim_m3_1 w=1 l=1 ; minimum MIM, enough loop gain for the snap
+
+* trim inputs, the two sides of the load
+RTP TRIMP Y 1
+RTN TRIMN X 1
 
 * wire loads
 CWX X VSS 2f

@@ -172,7 +172,7 @@ def filter_peak(context, header, vdd, band):
 VDD vdd 0 {vdd:.9g}
 XREF vdd iref host_iref
 VRANGE range 0 {range_level:.9g}
-XB vdd 0 iref range ifilt itri icmp vdd vdd vdd vdd vdd bias
+XB vdd 0 iref range ifilt itri icmp vdd vdd vdd vdd bias
 VTRI tri 0 {vdd / 2 + 0.1:.9g}
 VTRIREF triref 0 {vdd / 2:.9g}
 VITRI vdd itri 0
@@ -181,8 +181,8 @@ VINP inp_host cm dc 0 ac 0.5
 VINN inn_host cm dc 0 ac 0.5 180
 RINP inp_host inp 10k
 RINN inn_host inn 10k
-XF vdd 0 inp inn outp outn ifilt biquad
-XC vdd 0 outp outn tri triref icmp cmp comparator
+XF vdd 0 inp inn outp outn ifilt outcm biquad
+XC vdd 0 outp outn tri triref icmp trimp trimn cmp comparator
 .control
 set num_threads=1
 ac dec 400 {CENTRE_HZ[band] / 10:.9g} {CENTRE_HZ[band] * 10:.9g}
