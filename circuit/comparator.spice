@@ -1,62 +1,92 @@
 * Differential-difference comparator
 .subckt comparator VDD VSS INP INN TRI TRIREF IBIAS TRIMP TRIMN OUT
 
+* TRIMN is the diode side of the load and TRIMP its output side, so a trim current drawn from
+* either pin acts like extra current in that side's input devices.
+
 * bias
-XMPB IBIAS IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; leg diode, long for a quiet gate line
-XMPN NB IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one unit into the NMOS diode
-XMNB NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; NMOS unit diode
+XMPB IBIAS IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; leg diode
+XMPN NB IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one leg into the NMOS diode
+XMNB NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; unit diode, every NMOS source is a whole number of these
 
-* tails, four units each
-* Equal tails keep both pairs at the same gm, so the input and the triangle are weighed one to one.
-XMT1 T1 NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; four units
-XMT2 T2 NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; four units
+* signal pair tail, five units
+* Unit fingers of one width, because a 4 um device carries a quarter more a micron than a 1 um one.
+XMT1A T1 NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT1B T1 NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT1C T1 NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT1D T1 NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT1E T1 NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* signal pair, INP pulls the output side
-XM1P Y INP T1 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; low Vt for the biquad's 0.77 V common mode, 16 um2 for offset, narrow for a small drain on Y
-XM1N X INN T1 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; matched to XM1P
+* triangle pair tail, five units
+* Equal tails weigh the input and the triangle one to one.
+XMT2A T2 NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT2B T2 NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT2C T2 NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT2D T2 NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT2E T2 NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* triangle pair, TRIREF pulls the output side
-XM2R Y TRIREF T2 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; same as the signal pair
-XM2T X TRI T2 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; matched to XM2R
+* signal pair, INP on the output side
+* 4 um2 lvt devices. The gate area loads TRI and TRIREF through the triangle pair, and 16 um2 pairs took
+* 15 % off the triangle and put 20 mV of ripple on TRIREF. The load, not the pairs, sets the offset.
+XM1P TRIMP INP T1 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM1N TRIMN INN T1 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; matched to XM1P
+
+* triangle pair, TRIREF on the output side
+* The device whose drain swings with the decision has its gate on TRIREF, the stiffer of the two.
+XM2R TRIMP TRIREF T2 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM2T TRIMN TRI T2 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; matched to XM2R
 
 * mirror load
-* Y is the only high-impedance node before the decision, and its capacitance over the pair's output conductance sets most of the delay. The load is kept at 2 um2 for a small drain, which nearly doubles the offset sigma (about 7 mV against 4 mV with 8 um2).
-XMLX X X VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; small drain on Y, long enough to match
-XMLY Y X VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; matched to XMLX
+* 16 um2 a side keeps the offset near 6 mV one sigma, and W/L of 1 keeps the load in weak inversion at
+* the range B current, where a W/L of 1/8 slowed the falling edge by a third.
+XMLX TRIMN TRIMN VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMLY TRIMP TRIMN VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; matched to XMLX
 
-* Y clamps
-* While Z is high, the follower feeds the pair's current into Y once Y is one Vgs below Z, so Y rests a few mV below the gain stage's trip point and the rising triangle edge starts from there. While Z is low, the diode to X holds Y within about 0.3 V of X.
-XMFN VDD Z Y VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4 ; minimum, its gate-source capacitance is Miller capacitance on Y
-XMCY Y Y X VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.4 ps=1.4 ; small, adds little to Y
+* gain stage, class A on eight units
+* The sink only draws while Z is high, and its size sets the falling edge of Z.
+XMG Z TRIMP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 ; small gate on the output side
+XMGNA Z NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMGNB Z NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMGNC Z NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMGND Z NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMGNE Z NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMGNF Z NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMGNG Z NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMGNH Z NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* hysteresis
-* About a tenth of a unit is steered by ZB into Y or X, which gives 4 mV of hysteresis at the triangle pair. The Y switch is a PMOS driven by ZB, so its overlap kicks Y the way it is already going when the output flips. The long current source is split into 10 um sections, because nfet_01v8 with long channels at minimum width does not converge at ss and 0 C.
-XMH1 TH NB TH2 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=10 ad=0.15 as=0.15 pd=1.6 ps=1.6 ; four long devices in series set the small current
-XMH2 TH2 NB TH3 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=10 ad=0.15 as=0.15 pd=1.6 ps=1.6 ; in series with XMH1
-XMH3 TH3 NB TH4 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=10 ad=0.15 as=0.15 pd=1.6 ps=1.6 ; in series with XMH1
-XMH4 TH4 NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=10 ad=0.15 as=0.15 pd=1.6 ps=1.6 ; in series with XMH1
-XMHY Y ZB TH VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4 ; switch only, minimum for a small load on Y
-XMHX X ZB TH VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.4 ps=1.4 ; switch only
+* output-side clamp while Z is high
+* The follower takes the pairs' excess current into TRIMP once it falls a gate drop below Z, so
+* TRIMP rests at the gain stage's trip point and the next crossing starts from there.
+XMFN VDD Z TRIMP VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4 ; minimum, its gate-source capacitance is Miller capacitance on TRIMP
 
-* gain stage
-XMG Z Y VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 ; small gate on Y, trips near the load's gate voltage
-XMGN Z NB VSS VSS sky130_fd_pr__nfet_01v8 w=3.4 l=4 ad=0.99 as=0.99 pd=7.38 ps=7.38 ; 3.4 units, sets the falling slew of Z within the current budget
+* output-side clamp while Z is low
+* A copy of the load at a fifteenth of a unit sets XR above the diode side, and a PMOS diode below
+* XR sets GP. XMCP, matched to that diode, then drains TRIMP at XR plus nkT/q per e-fold of excess
+* current, about 200 mV above TRIMN at full excess. As the excess falls before a crossing, TRIMP
+* slides down to the trip point along that curve, so the edge starts from the trip point. At the trip
+* point XMCP passes a few pA, which is why the replica runs at such a small current.
+XMLR XR XR VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; load copy
+XMRP GP GP XR XR sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 ; replica diode in its own well
+XMCP VSS GP TRIMP TRIMP sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 ; matched to XMRP, its own well
+XMRS1 GP NB RS1 VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; six in series, a fifteenth of a unit
+XMRS2 RS1 NB RS2 VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRS3 RS2 NB RS3 VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRS4 RS3 NB RS4 VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRS5 RS4 NB RS5 VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRS6 RS5 NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* output stage
-* The MIM from OUT back to Z snaps the edge once the inverters have gain, so the first inverter conducts only briefly.
-XMAP ZB Z VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.4 ps=1.4 ; stronger than XMAN, so ZB moves early while Z falls from its clamped high level
-XMAN ZB Z VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 ; long, limits crossover current
+* decision inverter
+* Z rests at VSS or 0.4 V below VDD, where a 0.5 um PMOS leaked 2 nA, so the PMOS is 1 um long.
+XMAP ZB Z VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.4 ps=1.4
+XMAN ZB Z VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.4 ps=1.4
+
+* output inverter
 XMBP OUT ZB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4 ; minimum, drives the XOR
-XMBN OUT ZB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4 ; minimum, drives the XOR
-XCF OUT Z sky130_fd_pr__cap_mim_m3_1 w=1 l=1 ; minimum MIM, enough loop gain for the snap
-
-* trim inputs, the two sides of the load
-RTP TRIMP Y 1
-RTN TRIMN X 1
+XMBN OUT ZB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
 
 * wire loads
-CWX X VSS 2f
-CWY Y VSS 1f
+CWX TRIMN VSS 2f
+CWY TRIMP VSS 1f
 CWZ Z VSS 1f
 CWNB NB VSS 3f
 CWOUT OUT VSS 3f

@@ -1,105 +1,118 @@
-* Delay trim
-.subckt trim_delay VDD VSS IN IBIAS D0 D1 D2 D3 D4 OUT
+* Delay trim current DAC
+.subckt trim_delay VDD VSS IBIAS TRICLK D0 D1 D2 D3 D4 TRIMP TRIMN
 
-* input phases
-XMIP INB IN VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.6 ps=1.6 ; minimum, IN has a sharp edge
-XMIN INB IN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.6 ps=1.6 ; minimum
+* leg into an NMOS reference
+XMPB IBIAS IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; leg diode
+XMPN NB IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one leg into the unit diode
+XMPC VCAS IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one leg into the cascode bias
 
-* leg steered to the ramp of the coming edge
-* The leg itself discharges the ramps, so a step is a fixed share of the triangle's own slope.
-* Apart from the leg, the cell draws only its switching charge.
-XMSR RR INB IBIAS VDD sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.6 ps=1.6 ; on while IN is high, high-Vt to keep its leakage off the ramp
-XMSF RF IN IBIAS VDD sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.6 ps=1.6 ; on while IN is low
+* unit diode, seven fingers
+* Every unit below is a copy of one finger, so a step is a fixed share of the leg at every corner.
+* The units are the duty DAC's, so both DACs share one step size at every corner.
+XMD0 NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMD1 NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMD2 NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMD3 NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMD4 NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMD5 NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMD6 NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* leg dump
-* Once OUT has followed IN, the leg's node is held at VDD through one of these series pairs, and
-* the active ramp recharges through its steering switch. The next ramp then meets a node already
-* at VDD, so no charge is shared and no kick can trip the detector early.
-XMDA1 DA INB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.6 ps=1.6 ; on while IN is high
-XMDA2 IBIAS QB DA VDD sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.6 ps=1.6 ; and OUT has risen
-XMDB1 DB IN VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.6 ps=1.6 ; on while IN is low
-XMDB2 IBIAS Q DB VDD sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.6 ps=1.6 ; and OUT has fallen
+* output cascodes
+* The units' drains add up to about 40 fF. Without the cascodes that capacitance hung on the
+* comparator's load nodes and tripled the slew time of its output side. VCAS is a unit gate drop
+* above a cascode gate drop, so the units keep a few hundred mV of drain voltage.
+XMCA VCAS VCAS VC1 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; cascode replica
+XMCB VC1 VC1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; unit replica
+XMKP TRIMP VCAS KP VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMKN TRIMN VCAS KN VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; matched to XMKP
 
-* ramp precharge
-* Long high-Vt devices, because their off-state leakage adds to the leg at ff_hot.
-XMPR RR IN VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.5 l=1 ad=0.15 as=0.15 pd=1.6 ps=1.6 ; charges the rising ramp while IN is low
-XMPF RF INB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.5 l=1 ad=0.15 as=0.15 pd=1.6 ps=1.6 ; charges the falling ramp while IN is high
+* half-step offset
+* Bit 4 alone against bits 0 to 3 leaves one unit on OP at mid code, so one unit always draws from ON.
+XMUH ON NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * code inverters
-XMCP0 DB0 D0 VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.6 ps=1.6 ; static
-XMCN0 DB0 D0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.6 ps=1.6 ; static
-XMCP1 DB1 D1 VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.6 ps=1.6 ; static
-XMCN1 DB1 D1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.6 ps=1.6 ; static
-XMCP2 DB2 D2 VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.6 ps=1.6 ; static
-XMCN2 DB2 D2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.6 ps=1.6 ; static
-XMCP3 DB3 D3 VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.6 ps=1.6 ; static
-XMCN3 DB3 D3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.6 ps=1.6 ; static
-XMCP4 DB4 D4 VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.6 ps=1.6 ; static
-XMCN4 DB4 D4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.6 ps=1.6 ; static
+* Static inputs, so only leakage matters.
+XMI0P DB0 D0 VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMI0N DB0 D0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMI1P DB1 D1 VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMI1N DB1 D1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMI2P DB2 D2 VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMI2N DB2 D2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMI3P DB3 D3 VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMI3N DB3 D3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMI4P DB4 D4 VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMI4N DB4 D4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* code capacitors, one 1 um unit times 2^k a bit
-* Units rather than scaled plates, because the kit's MIM edge term would break binary ratios by up
-* to 15 % over the corners.
-* Each bit joins both ramps, so a code step delays both edges alike.
-XMRS0 RR DB0 CR0 VDD sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.6 ps=1.6 ; PMOS passes the ramp's high range, shortest so its channel adds little to the ramp
-XCR0 CR0 VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=1
-XMFS0 RF DB0 CF0 VDD sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.6 ps=1.6 ; PMOS passes the ramp's high range, shortest so its channel adds little to the ramp
-XCF0 CF0 VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=1
-XMRS1 RR DB1 CR1 VDD sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.6 ps=1.6 ; PMOS passes the ramp's high range, shortest so its channel adds little to the ramp
-XCR1 CR1 VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=2
-XMFS1 RF DB1 CF1 VDD sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.6 ps=1.6 ; PMOS passes the ramp's high range, shortest so its channel adds little to the ramp
-XCF1 CF1 VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=2
-XMRS2 RR DB2 CR2 VDD sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.6 ps=1.6 ; PMOS passes the ramp's high range, shortest so its channel adds little to the ramp
-XCR2 CR2 VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=4
-XMFS2 RF DB2 CF2 VDD sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.6 ps=1.6 ; PMOS passes the ramp's high range, shortest so its channel adds little to the ramp
-XCF2 CF2 VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=4
-XMRS3 RR DB3 CR3 VDD sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.6 ps=1.6 ; PMOS passes the ramp's high range, shortest so its channel adds little to the ramp
-XCR3 CR3 VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=8
-XMFS3 RF DB3 CF3 VDD sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.6 ps=1.6 ; PMOS passes the ramp's high range, shortest so its channel adds little to the ramp
-XCF3 CF3 VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=8
-XMRS4 RR DB4 CR4 VDD sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.6 ps=1.6 ; PMOS passes the ramp's high range, shortest so its channel adds little to the ramp
-XCR4 CR4 VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=16
-XMFS4 RF DB4 CF4 VDD sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.6 ps=1.6 ; PMOS passes the ramp's high range, shortest so its channel adds little to the ramp
-XCF4 CF4 VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1 m=16
+* The units sink current, so the comparator's load diode carries more, and its mirror pole gets
+* faster rather than slower.
 
-* rising-edge detector
-* DETR floats after reset, so it moves once the PMOS on the ramp carries about 1 nA. A low-threshold inverter
-* turns the feedback device on while DETR is still near 0.3 V, so DETR snaps and no gate sits at mid-supply.
-XMER ENR VSS VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.5 l=10 ad=0.15 as=0.15 pd=1.6 ps=1.6 ; always on, caps the detector near 1 uA, so the reset's fight at each edge stays small
-XMDR DETR RR ENR VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; standard Vt puts the trip level about 0.6 V below VDD. Short, wide or low-Vt devices trip on the steering kick
-XMXR DETR INB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; reset
-XMKR DETR DETBR ENR VDD sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.6 ps=1.6 ; feedback, behind the current cap
-XMIPR DETBR DETR VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.5 l=4 ad=0.15 as=0.15 pd=1.6 ps=1.6 ; weak, so the inverter trips near 0.3 V
-XMINR DETBR DETR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; strong, low trip point
+* bit 0, 1 unit
+XMU00 B0 NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSP0 OP D0 B0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; to OP while the bit is set
+XMSN0 ON DB0 B0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; to ON while it is clear
 
-* falling-edge detector
-* DETF floats after reset, so it moves once the PMOS on the ramp carries about 1 nA. A low-threshold inverter
-* turns the feedback device on while DETF is still near 0.3 V, so DETF snaps and no gate sits at mid-supply.
-XMEF ENF VSS VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.5 l=10 ad=0.15 as=0.15 pd=1.6 ps=1.6 ; always on, caps the detector near 1 uA, so the reset's fight at each edge stays small
-XMDF DETF RF ENF VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; standard Vt puts the trip level about 0.6 V below VDD. Short, wide or low-Vt devices trip on the steering kick
-XMXF DETF IN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; reset
-XMKF DETF DETBF ENF VDD sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.6 ps=1.6 ; feedback, behind the current cap
-XMIPF DETBF DETF VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.5 l=4 ad=0.15 as=0.15 pd=1.6 ps=1.6 ; weak, so the inverter trips near 0.3 V
-XMINF DETBF DETF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; strong, low trip point
+* bit 1, 2 units
+XMU10 B1 NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMU11 B1 NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSP1 OP D1 B1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; to OP while the bit is set
+XMSN1 ON DB1 B1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; to ON while it is clear
 
-* set-reset latch
-* Ratioed: the detectors' pull-ups overpower the weak cross-coupled pair, and only one detector is
-* ever active. The latch follows DETB, not DET, so it moves only once the detector's feedback has
-* taken over. Driven from DET, it could start the leg dump first and leave both halves at mid-level.
-XMLS Q DETBR VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; set
-XMLR QB DETBF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; reset
-XMQP Q QB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.5 l=1 ad=0.15 as=0.15 pd=1.6 ps=1.6 ; weak
-XMQN Q QB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.15 as=0.15 pd=1.6 ps=1.6 ; weak
-XMBP QB Q VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.5 l=1 ad=0.15 as=0.15 pd=1.6 ps=1.6 ; weak
-XMBN QB Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.15 as=0.15 pd=1.6 ps=1.6 ; weak
+* bit 2, 4 units
+XMU20 B2 NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMU21 B2 NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMU22 B2 NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMU23 B2 NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSP2 OP D2 B2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; to OP while the bit is set
+XMSN2 ON DB2 B2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; to ON while it is clear
 
-* output
-XMOP OUT QB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.6 ps=1.6 ; minimum, drives one gate
-XMON OUT QB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.6 ps=1.6 ; minimum
+* bit 3, 8 units
+XMU30 B3 NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMU31 B3 NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMU32 B3 NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMU33 B3 NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMU34 B3 NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMU35 B3 NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMU36 B3 NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMU37 B3 NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSP3 OP D3 B3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; to OP while the bit is set
+XMSN3 ON DB3 B3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; to ON while it is clear
+
+* bit 4, 16 units
+XMU400 B4 NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMU401 B4 NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMU402 B4 NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMU403 B4 NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMU404 B4 NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMU405 B4 NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMU406 B4 NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMU407 B4 NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMU408 B4 NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMU409 B4 NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMU410 B4 NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMU411 B4 NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMU412 B4 NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMU413 B4 NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMU414 B4 NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMU415 B4 NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSP4 OP D4 B4 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; to OP while the bit is set
+XMSN4 ON DB4 B4 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; to ON while it is clear
+
+* polarity swap on TRICLK
+* OP draws from TRIMP while the triangle rises and from TRIMN while it falls, so the offset changes
+* sign at each turning point and both SQT edges move the same way. The swap happens a quarter
+* period from any crossing, behind the cascodes.
+XMITP TRICLKN TRICLK VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMITN TRICLKN TRICLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMXPP KP TRICLK OP VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMXPN KN TRICLKN OP VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMXNN KN TRICLK ON VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMXNP KP TRICLKN ON VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * wire loads
-CWRR RR VSS 2f
-CWRF RF VSS 2f
-CWIB IBIAS VSS 2f
-CWOUT OUT VSS 1f
+CWB IBIAS VSS 3f
+CWNB NB VSS 5f
+CWOP OP VSS 2f
+CWON ON VSS 2f
+CWKP KP VSS 2f
+CWKN KN VSS 2f
 .ends trim_delay
