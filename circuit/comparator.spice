@@ -7,23 +7,16 @@
 * bias
 XMPB IBIAS IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; leg diode
 XMPN NB IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one leg into the NMOS diode
-XMNB NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; unit diode, every NMOS source is a whole number of these
+XMNB NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit diode, 2 um so that wider copies keep its current density
 
-* signal pair tail, five units
-* Unit fingers of one width, because a 4 um device carries a quarter more a micron than a 1 um one.
-XMT1A T1 NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMT1B T1 NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMT1C T1 NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMT1D T1 NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMT1E T1 NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* tails, five units each
+* One device a tail, because every device is paid for at every step of the whole channel's run.
+* An 8 um device carries five times the 2 um diode's current, because the narrow-width effect
+* gives the wider device about a quarter more current a micron.
+XMT1 T1 NB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* triangle pair tail, five units
 * Equal tails weigh the input and the triangle one to one.
-XMT2A T2 NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMT2B T2 NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMT2C T2 NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMT2D T2 NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMT2E T2 NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT2 T2 NB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; matched to XMT1
 
 * signal pair, INP on the output side
 * 4 um2 lvt devices. The gate area loads TRI and TRIREF through the triangle pair, and 16 um2 pairs took
@@ -43,16 +36,10 @@ XMLX TRIMN TRIMN VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58
 XMLY TRIMP TRIMN VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; matched to XMLX
 
 * gain stage, class A on eight units
-* The sink only draws while Z is high, and its size sets the falling edge of Z.
+* The sink only draws while Z is high, and its size sets the falling edge of Z. At 12 um and 1.2 V of
+* drain voltage it carries about eight diode currents.
 XMG Z TRIMP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 ; small gate on the output side
-XMGNA Z NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMGNB Z NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMGNC Z NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMGND Z NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMGNE Z NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMGNF Z NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMGNG Z NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMGNH Z NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMGN Z NB VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=8 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * output-side clamp while Z is high
 * The follower takes the pairs' excess current into TRIMP once it falls a gate drop below Z, so
@@ -60,7 +47,7 @@ XMGNH Z NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.
 XMFN VDD Z TRIMP VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4 ; minimum, its gate-source capacitance is Miller capacitance on TRIMP
 
 * output-side clamp while Z is low
-* A copy of the load at a fifteenth of a unit sets XR above the diode side, and a PMOS diode below
+* A copy of the load at about a sixteenth of a unit sets XR above the diode side, and a PMOS diode below
 * XR sets GP. XMCP, matched to that diode, then drains TRIMP at XR plus nkT/q per e-fold of excess
 * current, about 200 mV above TRIMN at full excess. As the excess falls before a crossing, TRIMP
 * slides down to the trip point along that curve, so the edge starts from the trip point. At the trip
@@ -68,12 +55,8 @@ XMFN VDD Z TRIMP VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 p
 XMLR XR XR VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; load copy
 XMRP GP GP XR XR sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 ; replica diode in its own well
 XMCP VSS GP TRIMP TRIMP sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 ; matched to XMRP, its own well
-XMRS1 GP NB RS1 VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; six in series, a fifteenth of a unit
-XMRS2 RS1 NB RS2 VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMRS3 RS2 NB RS3 VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMRS4 RS3 NB RS4 VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMRS5 RS4 NB RS5 VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMRS6 RS5 NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRS1 GP NB RS1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58 ; two in series, near a sixteenth of a unit
+XMRS2 RS1 NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
 * decision inverter
 * Z rests at VSS or 0.4 V below VDD, where a 0.5 um PMOS leaked 2 nA, so the PMOS is 1 um long.

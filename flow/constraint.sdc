@@ -17,6 +17,6 @@ set_clock_groups -asynchronous -group [get_clocks clk] -group [get_clocks spike]
 
 # host inputs and outputs, a fifth of the period each
 set_input_delay 3125 -clock clk [get_ports {rst_n range_b}]
-set_output_delay 3125 -clock clk [get_ports {triclk sqr valid count[*]}]
+set_output_delay 3125 -clock clk [get_ports {triclk valid count[*]}]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_1 -pin X [all_inputs]
 set_load 0.01 [all_outputs]

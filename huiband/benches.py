@@ -8,6 +8,7 @@ import argparse
 import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -17,17 +18,20 @@ from .deck import CENTRE_HZ, PERIOD, ChannelRun, Segment
 
 ROOT = Path(__file__).resolve().parent.parent
 RELEASE = 20e-6
-SETTLE_PERIODS = 3
+SETTLE = {"a": 2.5e-3, "b": 2.5e-3}
 MEASURE_PERIODS = 3
 PROBE_CODES = 8
+PROBE_REACH = 6
 LEVEL_CHANGE = 30e-3
 VALID_TOLERANCE = 0.2e-3
-OFFSET_CASE = 40e-3
-POWER_SETTLE = {"a": 6e-3, "b": 2e-3}
 SUPPLY_RAMP = 100e-6
 STARTUP_RELEASE = 1e-3
-STARTUP_SPAN = 4e-3
-EDGE_VECTORS = ["v(xch.cmp)", "v(xch.sqt)", "v(rect)", "v(xch.tri)"]
+STARTUP_SPAN = {"a": 8e-3, "b": 8e-3}
+STARTUP_BAND = 2e-3
+TRIREF_DRIFT = 1e-3
+POWER_PERIODS = {"a": 1, "b": 4}
+EDGE_VECTORS = ["v(xch.cmp)", "v(xch.xrect.sqt)", "v(rect)", "v(xch.tri)", "v(xch.triref)"]
+CMP, SQT, TRI, TRIREF = EDGE_VECTORS[0], EDGE_VECTORS[1], EDGE_VECTORS[3], EDGE_VECTORS[4]
 
 
 class Context:
@@ -45,17 +49,30 @@ class Context:
         self.vdd = float(os.environ["SIGNOFF_VDD"])
         self.typical = self.folder / "header_tt.spice"
         self.typical.write_text(spice.typical_header(self.header.read_text()))
+        self.cpu_seconds = 0.0
 
 
 def report(name, value):
     print(f"{name} = {value:.6g}", flush=True)
 
 
+@dataclass
+class Outcome:
+    """What one whole-channel run gave back."""
+
+    data: dict
+    windows: list
+    spikes: np.ndarray
+    cpu_seconds: float
+    simulated: float
+
+
 def channel(context, header, vdd, band, segments, stop, name, saved, frequency=None, offset=0.0, count=False,
-            release=RELEASE, supply_ramp=0.0):
+            release=RELEASE, supply_ramp=0.0, reltol=1e-3, max_step=0.0):
     """One whole-channel transient, with the logic run in Icarus around it.
 
-    Returns the saved waveforms, and the window counts when count is set.
+    With count set, the spikes are found in the waveform with hysteresis, counted by the logic,
+    and the two counts compared window by window; any disagreement fails the run.
     """
     folder = context.folder / name
     clocks = logic_sim.run(folder / "clock", band, release, stop)
@@ -72,17 +89,26 @@ def channel(context, header, vdd, band, segments, stop, name, saved, frequency=N
         saved=saved + (["v(spike)"] if count else []),
         supply_ramp=supply_ramp,
         offset=offset,
+        reltol=reltol,
+        max_step=max_step,
         triclk=logic_sim.pwl_points(clocks["triclk"], vdd),
-        sqr=logic_sim.pwl_points(clocks["sqr"], vdd),
     )
     spice.run(deck.build(run), folder, name)
+    seconds = spice.transient_seconds((folder / f"{name}.log").read_text())
+    context.cpu_seconds += seconds
+    print(f"{name}: {1e3 * stop:.3g} ms simulated in {seconds:.1f} CPU-s, {seconds / (1e3 * stop):.2f} CPU-s a ms",
+          flush=True)
     data = waves.read_wrdata(folder / "waves.txt", run.saved)
-    if not count:
-        return data, None
-    spikes = measure.crossings(data["time"], data["v(spike)"], vdd / 2, True)
-    print(f"{len(spikes)} spikes in the run", flush=True)
-    counted = logic_sim.run(folder / "count", band, release, stop, spikes)["valid"]
-    return data, counted
+    spikes = np.array([])
+    windows = []
+    if count:
+        spikes = measure.spike_edges(data["time"], data["v(spike)"], vdd)
+        print(f"{len(spikes)} spikes in the run", flush=True)
+        windows = logic_sim.run(folder / "count", band, release, stop, spikes)["valid"]
+        miss = logic_sim.check_counts(windows, spikes, release)
+        if miss:
+            raise logic_sim.LogicError(f"the logic's window counts differ from the spikes by up to {miss}")
+    return Outcome(data, windows, spikes, seconds, stop)
 
 
 def window_edges(data, vector, start, stop, vdd, rising):
@@ -94,10 +120,10 @@ def edge_report(data, start, stop, vdd, period):
     """CMP-after-SQT error of each edge, and the SQT edges themselves, in one stretch."""
     result = {}
     for rising, key in ((True, "rise"), (False, "fall")):
-        compared = window_edges(data, "v(xch.cmp)", start, stop, vdd, rising)
-        square = window_edges(data, "v(xch.sqt)", start - period, stop + period, vdd, rising)
+        compared = window_edges(data, CMP, start, stop, vdd, rising)
+        square = window_edges(data, SQT, start - period, stop + period, vdd, rising)
         result[key] = measure.edge_errors(compared, square, period)
-        result["sqt_" + key] = window_edges(data, "v(xch.sqt)", start, stop, vdd, rising)
+        result["sqt_" + key] = window_edges(data, SQT, start, stop, vdd, rising)
     return result
 
 
@@ -105,54 +131,101 @@ def triangle_pp(data, start, stop):
     inside = (data["time"] >= start) & (data["time"] < stop)
     if not np.any(inside):
         raise measure.MeasureError("no triangle samples in the window")
-    return float(np.ptp(data["v(xch.tri)"][inside]))
+    return float(np.ptp(data[TRI][inside]))
 
 
-def probe(context, band, offset=0.0, name=None):
-    """Typical zero-input run at mid codes with a duty probe and a delay probe, and the codes."""
+def check_settled(data, start, stop, period):
+    """TRIREF must hold still across the measurement, or the trim figures mean nothing."""
+    first = measure.mean_over_periods(data["time"], data[TRIREF], start, period, 1)
+    last = measure.mean_over_periods(data["time"], data[TRIREF], stop - period, period, 1)
+    if abs(last - first) > TRIREF_DRIFT:
+        raise measure.MeasureError(f"TRIREF moved {1e3 * (last - first):.2f} mV across the measurement")
+
+
+def probe_segments(band, duty_mid, delay_mid, duty_probe, delay_probe):
+    """Mid codes, then a duty probe, then a delay probe, each held for a settling period and the measure."""
     period = PERIOD[band]
-    mid_start = RELEASE + SETTLE_PERIODS * period
+    span = (1 + MEASURE_PERIODS) * period
+    mid_start = RELEASE + SETTLE[band]
     duty_start = mid_start + MEASURE_PERIODS * period
-    delay_start = duty_start + (MEASURE_PERIODS + 1) * period
-    stop = delay_start + (MEASURE_PERIODS + 1) * period
+    delay_start = duty_start + span
+    stop = delay_start + span
     segments = [
-        Segment(0.0, trim.DUTY_MID, trim.DELAY_MID),
-        Segment(duty_start, trim.DUTY_MID + PROBE_CODES, trim.DELAY_MID),
-        Segment(delay_start, trim.DUTY_MID, trim.DELAY_MID + PROBE_CODES),
+        Segment(0.0, duty_mid, delay_mid),
+        Segment(duty_start, duty_mid + duty_probe, delay_mid),
+        Segment(delay_start, duty_mid, delay_mid + delay_probe),
     ]
-    data, _ = channel(
-        context, context.typical, 1.8, band, segments, stop, name or f"probe_{band}", EDGE_VECTORS, offset=offset
-    )
+    return segments, mid_start, duty_start, delay_start, stop
+
+
+def probe_once(context, band, duty_mid, delay_mid, offset, name):
+    """One zero-input run at the given codes with a probe of each code: edge errors and steps."""
+    period = PERIOD[band]
+    duty_probe = PROBE_CODES if duty_mid + PROBE_CODES <= trim.DUTY_MAX else -PROBE_CODES
+    delay_probe = PROBE_CODES if delay_mid + PROBE_CODES <= trim.DELAY_MAX else -PROBE_CODES
+    segments, mid_start, duty_start, delay_start, stop = probe_segments(band, duty_mid, delay_mid, duty_probe,
+                                                                        delay_probe)
+    outcome = channel(context, context.typical, 1.8, band, segments, stop, name, EDGE_VECTORS, offset=offset)
+    data = outcome.data
+    check_settled(data, mid_start, duty_start, period)
     mid = edge_report(data, mid_start, duty_start, 1.8, period)
     duty = edge_report(data, duty_start + period, delay_start, 1.8, period)
     delay = edge_report(data, delay_start + period, stop, 1.8, period)
     shifts = {}
-    for name, probe_edges in (("duty", duty), ("delay", delay)):
+    for label, probe_edges, change in (("duty", duty, duty_probe), ("delay", delay, delay_probe)):
         for key in ("rise", "fall"):
             shift = measure.edge_errors(probe_edges["sqt_" + key], mid["sqt_" + key], period)
-            shifts[f"{name}_{key}"] = shift / PROBE_CODES
+            shifts[f"{label}_{key}"] = shift / change
     steps = trim.EdgeSteps(shifts["duty_rise"], shifts["duty_fall"], shifts["delay_rise"], shifts["delay_fall"])
-    result = trim.solve_codes(mid["rise"], mid["fall"], steps, period)
-    pp = triangle_pp(data, mid_start, duty_start)
-    rect = data["v(rect)"]
+    return {
+        "data": data,
+        "mid": mid,
+        "steps": steps,
+        "pp": triangle_pp(data, mid_start, duty_start),
+        "duty": measure.duty_pct(data["time"], data["v(rect)"], 1.8, mid_start, period, MEASURE_PERIODS),
+    }
+
+
+def probe(context, band, offset=0.0, name=None):
+    """Typical trim codes of this sample, found by arithmetic from zero-input probe runs.
+
+    The first run probes at mid codes. Because a step grows toward the ends of a DAC's range, a
+    solution more than a few codes from mid is probed again there and solved once more.
+    """
+    name = name or f"probe_{band}"
+    period = PERIOD[band]
+    first = probe_once(context, band, trim.DUTY_MID, trim.DELAY_MID, offset, name)
+    result = trim.solve_codes(first["mid"]["rise"], first["mid"]["fall"], first["steps"], period)
+    duty_code, delay_code = result.duty_code, result.delay_code
+    if abs(duty_code - trim.DUTY_MID) > PROBE_REACH or abs(delay_code - trim.DELAY_MID) > PROBE_REACH:
+        near = probe_once(context, band, duty_code, delay_code, offset, name + "_near")
+        refined = trim.solve_codes(near["mid"]["rise"], near["mid"]["fall"], near["steps"], period)
+        result = trim.TrimResult(
+            min(max(duty_code + refined.duty_code - trim.DUTY_MID, 0), trim.DUTY_MAX),
+            min(max(delay_code + refined.delay_code - trim.DELAY_MID, 0), trim.DELAY_MAX),
+            refined.predicted_duty_pct,
+            result.in_range and refined.in_range,
+        )
+    print(f"codes duty {result.duty_code} delay {result.delay_code}", flush=True)
     return {
         "codes": result,
-        "steps": steps,
-        "error_rise": mid["rise"],
-        "error_fall": mid["fall"],
-        "duty_before": measure.duty_pct(data["time"], rect, 1.8, mid_start, period, MEASURE_PERIODS),
-        "offset_before": trim.offset_mv(mid["fall"] - mid["rise"], pp, period),
-        "pp": pp,
+        "steps": first["steps"],
+        "error_rise": first["mid"]["rise"],
+        "error_fall": first["mid"]["fall"],
+        "duty_before": first["duty"],
+        "offset_before": trim.offset_mv(first["mid"]["fall"] - first["mid"]["rise"], first["pp"], period),
+        "pp": first["pp"],
     }
 
 
 def held(context, header, vdd, band, codes, name, offset=0.0):
     """Zero-input run with fixed codes: duty, offset and triangle amplitude."""
     period = PERIOD[band]
-    start = RELEASE + SETTLE_PERIODS * period
+    start = RELEASE + SETTLE[band]
     stop = start + MEASURE_PERIODS * period
     segments = [Segment(0.0, codes.duty_code, codes.delay_code)]
-    data, _ = channel(context, header, vdd, band, segments, stop, name, EDGE_VECTORS, offset=offset)
+    data = channel(context, header, vdd, band, segments, stop, name, EDGE_VECTORS, offset=offset).data
+    check_settled(data, start, stop, period)
     edges = edge_report(data, start, stop, vdd, period)
     pp = triangle_pp(data, start, stop)
     return {
@@ -163,16 +236,16 @@ def held(context, header, vdd, band, codes, name, offset=0.0):
 
 
 def filter_peak(context, header, vdd, band):
-    """Biquad peak frequency and differential gain there, loaded by the comparator."""
+    """Biquad peak frequency and differential gain there, loaded by both comparators."""
     range_level = 0.0 if band == "a" else vdd
     text = f"""huiband filter gain, range {band.upper()}
 .include {header}
 .include {context.netlist}
 .include {ROOT}/bench/host.spice
-VDD vdd 0 {vdd:.9g}
+VDD vdd 0 {vdd}
 XREF vdd iref host_iref
 VRANGE range 0 {range_level:.9g}
-XB vdd 0 iref range ifilt itri icmp vdd vdd vdd vdd bias
+XB vdd 0 iref range ifilt itri icmp isq vdd vdd vdd bias
 VTRI tri 0 {vdd / 2 + 0.1:.9g}
 VTRIREF triref 0 {vdd / 2:.9g}
 VITRI vdd itri 0
@@ -182,7 +255,8 @@ VINN inn_host cm dc 0 ac 0.5 180
 RINP inp_host inp 10k
 RINN inn_host inn 10k
 XF vdd 0 inp inn outp outn ifilt outcm biquad
-XC vdd 0 outp outn tri triref icmp trimp trimn cmp comparator
+XC vdd 0 outp outn tri triref icmp cmptp cmptn cmp comparator
+XS vdd 0 outcm outcm tri triref isq sqtp sqtn sqt comparator
 .control
 set num_threads=1
 ac dec 400 {CENTRE_HZ[band] / 10:.9g} {CENTRE_HZ[band] * 10:.9g}
@@ -201,6 +275,15 @@ wrdata gain.txt gain
     return float(data["frequency"][peak]), float(data["gain"][peak])
 
 
+def full_scale(context, header, vdd, band, pp):
+    """Differential input peak and frequency that give full scale at the comparator."""
+    frequency, gain = filter_peak(context, header, vdd, band)
+    report(f"fc_{band}_hz", frequency)
+    report(f"gain_{band}_db", 20 * np.log10(gain))
+    report(f"full_scale_{band}_mv", 0.5e3 * pp)
+    return 0.5 * pp / gain, frequency
+
+
 def level_windows(context, header, vdd, band, codes, levels, frequency, name):
     """Hold each level for 30 ms on the window grid and read one window for each.
 
@@ -212,11 +295,12 @@ def level_windows(context, header, vdd, band, codes, levels, frequency, name):
         for index, level in enumerate(levels)
     ]
     stop = RELEASE + len(levels) * LEVEL_CHANGE + VALID_TOLERANCE
-    _, counted = channel(context, header, vdd, band, segments, stop, name, ["v(rect)"], frequency, count=True)
-    for when, total in counted:
+    outcome = channel(context, header, vdd, band, segments, stop, name, ["v(rect)"], frequency, count=True)
+    for when, total in outcome.windows:
         print(f"window ending {1e3 * when:.3f} ms: {total} counts", flush=True)
+    report(f"{name}_cpu_s_per_ms", outcome.cpu_seconds / (1e3 * outcome.simulated))
     return [
-        measure.window_ending_at(counted, RELEASE + (index + 1) * LEVEL_CHANGE, VALID_TOLERANCE)
+        measure.window_ending_at(outcome.windows, RELEASE + (index + 1) * LEVEL_CHANGE, VALID_TOLERANCE)
         for index in range(len(levels))
     ]
 
@@ -229,6 +313,8 @@ def bench_trim(context, band):
     report("codes_in_range", int(codes.in_range))
     report("error_rise_pct", 100 * found["error_rise"] / PERIOD[band])
     report("error_fall_pct", 100 * found["error_fall"] / PERIOD[band])
+    report("duty_step_pct", 100 * (found["steps"].duty_fall - found["steps"].duty_rise) / PERIOD[band])
+    report("delay_step_pct", 100 * 0.5 * (found["steps"].delay_rise + found["steps"].delay_fall) / PERIOD[band])
     if context.corner == "tt":
         report("duty_before_pct", found["duty_before"])
         report("offset_before_mv", found["offset_before"])
@@ -236,14 +322,6 @@ def bench_trim(context, band):
     report("duty_pct", after["duty"])
     report("offset_after_mv", after["offset"])
     report("triangle_pp_mv", 1e3 * after["pp"])
-
-
-def full_scale(context, header, vdd, band, pp):
-    """Differential input peak and frequency that give full scale at the comparator."""
-    frequency, gain = filter_peak(context, header, vdd, band)
-    report(f"fc_{band}_hz", frequency)
-    report(f"gain_{band}_db", 20 * np.log10(gain))
-    return 0.5 * pp / gain, frequency
 
 
 def bench_step(context):
@@ -273,9 +351,7 @@ def bench_contrast(context):
 def bench_channel_b(context):
     found = probe(context, "b")
     level, frequency = full_scale(context, context.header, context.vdd, "b", found["pp"])
-    (full,) = level_windows(
-        context, context.header, context.vdd, "b", found["codes"], [level], frequency, "channel_b"
-    )
+    (full,) = level_windows(context, context.header, context.vdd, "b", found["codes"], [level], frequency, "channel_b")
     report("fs_counts", full)
 
 
@@ -287,39 +363,26 @@ def both_bands(work):
 
 
 def bench_power(context):
-    """Mean supply current at full scale times VDD, over whole tone and triangle periods.
+    """Mean supply current at full scale with trimmed codes, times VDD, over whole tone periods.
 
-    The mean is taken after the biquad has rung up (over three of its 2Q/w0 time constants), over
-    one tone period, which holds eight triangle periods. The reference's output device is on the
-    channel's supply, so the reference current is counted.
+    The mean is taken once the biquad has rung up, over whole tone periods, each holding a whole
+    number of triangle periods. The reference's output device is on the channel's supply, so the
+    reference current is counted.
     """
-    mid = trim.TrimResult(trim.DUTY_MID, trim.DELAY_MID, float("nan"), True)
 
     def power(band):
-        own = held(context, context.header, context.vdd, band, mid, f"held_{band}")
-        level, frequency = full_scale(context, context.header, context.vdd, band, own["pp"])
-        span = 8 * PERIOD[band]
-        start = RELEASE + POWER_SETTLE[band]
-        segments = [Segment(0.0, mid.duty_code, mid.delay_code, level)]
-        data, _ = channel(
-            context, context.header, context.vdd, band, segments, start + span, f"power_{band}", ["i(vdd)"],
-            frequency,
-        )
-        return -measure.mean_over_periods(data["time"], data["i(vdd)"], start, span, 1)
+        found = probe(context, band)
+        level, frequency = full_scale(context, context.header, context.vdd, band, found["pp"])
+        tone = 1.0 / frequency
+        span = POWER_PERIODS[band] * tone
+        start = RELEASE + SETTLE[band]
+        segments = [Segment(0.0, found["codes"].duty_code, found["codes"].delay_code, level)]
+        outcome = channel(context, context.header, context.vdd, band, segments, start + span, f"power_{band}",
+                          ["i(vdd)"], frequency)
+        return -measure.mean_over_periods(outcome.data["time"], outcome.data["i(vdd)"], start, span, 1)
 
     for band, current in both_bands(power).items():
         report(f"channel_{band}_nw", 1e9 * current * context.vdd)
-
-
-def bench_offset_held(context):
-    """A 40 mV comparator offset in each polarity, trimmed at typical and held at this corner."""
-    for sign, label in ((1, "pos"), (-1, "neg")):
-        offset = sign * OFFSET_CASE
-        found = probe(context, "a", offset, f"probe_{label}")
-        report(f"duty_code_{label}", found["codes"].duty_code)
-        report(f"codes_in_range_{label}", int(found["codes"].in_range))
-        after = held(context, context.header, context.vdd, "a", found["codes"], f"held_{label}", offset)
-        report(f"duty_{label}_pct", after["duty"])
 
 
 def bench_startup(context):
@@ -327,15 +390,46 @@ def bench_startup(context):
     mid = trim.TrimResult(trim.DUTY_MID, trim.DELAY_MID, float("nan"), True)
 
     def settle(band):
-        stop = STARTUP_RELEASE + STARTUP_SPAN
-        data, _ = channel(
+        stop = STARTUP_RELEASE + STARTUP_SPAN[band]
+        data = channel(
             context, context.header, context.vdd, band, [Segment(0.0, mid.duty_code, mid.delay_code)], stop,
-            f"startup_{band}", ["v(xch.triref)"], release=STARTUP_RELEASE, supply_ramp=SUPPLY_RAMP,
-        )
-        return measure.settle_time(data["time"], data["v(xch.triref)"], STARTUP_RELEASE, 2e-3, 1e-3)
+            f"startup_{band}", [TRIREF], release=STARTUP_RELEASE, supply_ramp=SUPPLY_RAMP,
+        ).data
+        return measure.settle_time(data["time"], data[TRIREF], STARTUP_RELEASE, STARTUP_BAND, 1e-3)
 
     for band, time in both_bands(settle).items():
         report(f"settle_{band}_ms", 1e3 * time)
+
+
+def bench_numerics(context):
+    """Zero-input duty and full-scale spike count at two solver settings, range A at mid codes.
+
+    A sound circuit gives the same figures at reltol 1e-3 and at reltol 1e-4 with the maximum
+    step halved.
+    """
+    period = PERIOD["a"]
+    start = RELEASE + SETTLE["a"]
+    zero_stop = start + MEASURE_PERIODS * period
+    pp_run = held(context, context.header, context.vdd, "a",
+                  trim.TrimResult(trim.DUTY_MID, trim.DELAY_MID, float("nan"), True), "pp_a")
+    level, frequency = full_scale(context, context.header, context.vdd, "a", pp_run["pp"])
+    full_stop = start + 2.0 / frequency
+    figures = {}
+    for label, reltol, scale in (("coarse", 1e-3, 1.0), ("fine", 1e-4, 0.5)):
+        max_step = scale * period / 250
+        zero = channel(context, context.header, context.vdd, "a", [Segment(0.0, trim.DUTY_MID, trim.DELAY_MID)],
+                       zero_stop, f"zero_{label}", ["v(rect)"], reltol=reltol, max_step=max_step).data
+        duty = measure.duty_pct(zero["time"], zero["v(rect)"], context.vdd, start, period, MEASURE_PERIODS)
+        full = channel(context, context.header, context.vdd, "a",
+                       [Segment(0.0, trim.DUTY_MID, trim.DELAY_MID, level)], full_stop, f"full_{label}",
+                       ["v(spike)"], frequency, reltol=reltol, max_step=max_step).data
+        edges = measure.spike_edges(full["time"], full["v(spike)"], context.vdd)
+        spikes = int(np.sum(edges >= start))
+        report(f"duty_{label}_pct", duty)
+        report(f"spikes_{label}", spikes)
+        figures[label] = (duty, spikes)
+    report("duty_diff_pct", abs(figures["coarse"][0] - figures["fine"][0]))
+    report("spike_diff", abs(figures["coarse"][1] - figures["fine"][1]))
 
 
 BENCHES = {
@@ -345,8 +439,8 @@ BENCHES = {
     "contrast": bench_contrast,
     "channel_b": bench_channel_b,
     "power": bench_power,
-    "offset_held": bench_offset_held,
     "startup": bench_startup,
+    "numerics": bench_numerics,
 }
 
 
@@ -361,6 +455,7 @@ def main(argv=None):
     except (spice.SpiceError, measure.MeasureError, waves.WaveError, logic_sim.LogicError) as error:
         print(f"bench {arguments.bench} failed: {error}", file=sys.stderr, flush=True)
         return 1
+    report("cpu_s", context.cpu_seconds)
     return 0
 
 

@@ -33,10 +33,11 @@ class ChannelRun:
     release: float = 20e-6
     saved: list = field(default_factory=lambda: ["v(rect)"])
     step: float = 0.5e-6
+    max_step: float = 0.0
+    reltol: float = 1e-3
     offset: float = 0.0
     supply_ramp: float = 0.0
     triclk: list = field(default_factory=lambda: [(0.0, 0.0)])
-    sqr: list = field(default_factory=lambda: [(0.0, 0.0)])
 
 
 def channel_text(root, offset):
@@ -66,6 +67,11 @@ def stepped(segments, value_of, edge):
 
 def pwl(points):
     return "pwl(" + " ".join(f"{time:.9g} {value:.9g}" for time, value in points) + ")"
+
+
+def max_step(run):
+    """The transient's largest step: a 250th of the triangle period unless the run sets one."""
+    return run.max_step or PERIOD[run.band] / 250
 
 
 def build(run):
@@ -109,23 +115,20 @@ RINN inn_host inn 10k
 * reset from the host
 VRST rst_n 0 pwl(0 0 {run.release:.9g} 0 {run.release + 20e-9:.9g} {run.vdd:.9g})
 
-* TRICLK and SQR as the logic made them in Icarus, with real edges
+* TRICLK as the logic made it in Icarus, with real edges
 VTRICLK triclk 0 {pwl(run.triclk)}
-VSQR sqr 0 {pwl(run.sqr)}
 
 * channel
-XCH vdd 0 inp inn iref range rst_n triclk sqr {duty_pins} {delay_pins} spike rect channel
+XCH vdd 0 inp inn iref range rst_n triclk {duty_pins} {delay_pins} spike rect channel
 
-* The triangle's mid-supply divider runs at a fraction of a nA, so its operating point is
-* started near mid-supply. Gear integration keeps trapezoidal ringing after each IAF reset off
-* the membrane, and a low gmin keeps the solver's conductance from leaking the membrane.
-.nodeset v(xch.xtri.mid)={run.vdd / 2:.9g} v(xch.xtri.mean)={run.vdd / 2:.9g} v(xch.tri)={run.vdd / 2:.9g} v(xch.triref)={run.vdd / 2:.9g}
-.option method=gear gmin=1e-15
+* Gear integration keeps trapezoidal ringing off the comparator and spike edges.
+.option method=gear reltol={run.reltol:.9g}
 
 .control
 set num_threads=1
 save {saves}
-tran {run.step:.9g} {run.stop:.9g} 0 {run.step * 4:.9g}
+tran {run.step:.9g} {run.stop:.9g} 0 {max_step(run):.9g}
+rusage all
 set wr_singlescale
 set wr_vecnames
 wrdata waves.txt {saves}

@@ -21,6 +21,35 @@ def crossings(time, value, level, rising):
     return time[index] - value[index] * (time[index + 1] - time[index]) / span
 
 
+def spike_edges(time, value, vdd, low=0.3, high=0.7):
+    """Rising edges of a logic waveform, with hysteresis.
+
+    An edge counts when the value reaches high * vdd after it has been below low * vdd since the
+    last edge, so ringing or a runt around mid-supply is never a second edge. Each edge is given
+    at its interpolated crossing of high * vdd.
+    """
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.shape != value.shape or len(time) < 2:
+        raise MeasureError("a spike waveform needs matching time and value samples")
+    if not np.all(np.isfinite(value)):
+        raise MeasureError("the spike waveform holds non-finite values")
+    upper = crossings(time, value, high * vdd, True)
+    below = time[value < low * vdd]
+    edges = []
+    armed_after = -np.inf
+    for edge in upper:
+        # armed when the waveform was low somewhere after the previous edge
+        earlier = below[(below > armed_after) & (below < edge)]
+        if len(earlier) == 0 and armed_after > -np.inf:
+            continue
+        if armed_after == -np.inf and value[0] >= low * vdd and len(earlier) == 0:
+            continue
+        edges.append(float(edge))
+        armed_after = edge
+    return np.array(edges)
+
+
 def mean_over_periods(time, value, start, period, count):
     """Mean of value over whole periods from start, by trapezoid integration."""
     time = np.asarray(time, dtype=float)
@@ -36,32 +65,6 @@ def mean_over_periods(time, value, start, period, count):
 def duty_pct(time, rect, vdd, start, period, count):
     """XOR duty in percent: the mean of v(RECT) over whole periods against the supply."""
     return 100.0 * mean_over_periods(time, rect, start, period, count) / vdd
-
-
-def window_counts(time, valid, bits, vdd):
-    """Window counts read from the logic's COUNT bits (LSB first) at each VALID pulse.
-
-    The bits are read in the middle of the pulse, when COUNT has settled.
-    Returns a list of (time of the VALID rising edge, count).
-    """
-    if len(bits) != 13:
-        raise MeasureError(f"COUNT needs 13 bits, got {len(bits)}")
-    rises = crossings(time, valid, vdd / 2, True)
-    falls = crossings(time, valid, vdd / 2, False)
-    windows = []
-    for rise in rises:
-        later = falls[falls > rise]
-        if len(later) == 0:
-            break
-        middle = 0.5 * (rise + later[0])
-        total = 0
-        for weight, bit in enumerate(bits):
-            level = float(np.interp(middle, time, bit))
-            if 0.2 * vdd < level < 0.8 * vdd:
-                raise MeasureError(f"COUNT bit {weight} is {level:.3g} V at {middle:.6g} s, neither 0 nor 1")
-            total += (level > vdd / 2) << weight
-        windows.append((float(rise), total))
-    return windows
 
 
 def window_ending_at(windows, end, tolerance):

@@ -54,6 +54,20 @@ set ngbehavior=hsa
 """
 
 
+def transient_seconds(log_text):
+    """CPU seconds of the transient analysis, read from ngspice's rusage report."""
+    matches = re.findall(r"^Transient analysis time\s*=\s*(\S+)", log_text, re.MULTILINE)
+    if len(matches) != 1:
+        raise SpiceError(f"the log holds {len(matches)} transient analysis times, not one")
+    try:
+        seconds = float(matches[0])
+    except ValueError as error:
+        raise SpiceError(f"unreadable transient analysis time {matches[0]!r}") from error
+    if seconds < 0:
+        raise SpiceError(f"negative transient analysis time {seconds}")
+    return seconds
+
+
 def run(deck_text, folder, name):
     """Run one deck in batch mode in its own folder and return the folder.
 

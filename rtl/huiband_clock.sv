@@ -4,8 +4,7 @@ module huiband_clock (
     input  logic clk,
     input  logic rst_n,
     input  logic range_b,
-    output logic triclk,
-    output logic sqr
+    output logic triclk
 );
 
   logic [3:0] count;
@@ -29,11 +28,9 @@ module huiband_clock (
     if (!rst_n) begin
       count  <= 4'd15;
       triclk <= 1'b0;
-      sqr    <= 1'b0;
     end else begin
       count  <= next;
       triclk <= phase < half;
-      sqr    <= (phase < quarter) || (phase >= half + quarter);
     end
   end
 

@@ -6,7 +6,6 @@ module huiband_logic (
     input  logic        range_b,
     input  logic        spike,
     output logic        triclk,
-    output logic        sqr,
     output logic        valid,
     output logic [12:0] count
 );
@@ -15,8 +14,7 @@ module huiband_logic (
       .clk    (clk),
       .rst_n  (rst_n),
       .range_b(range_b),
-      .triclk (triclk),
-      .sqr    (sqr)
+      .triclk (triclk)
   );
 
   huiband_window window_counters (

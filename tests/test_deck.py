@@ -48,3 +48,17 @@ def test_no_offset_leaves_the_channel_alone():
     segments = [deck.Segment(0.0, 32, 16)]
     run = deck.ChannelRun("h.spice", "c.spice", deck.Path(__file__).parent.parent, "a", 1.8, segments, 1e-3)
     assert "VTESTOFFSET" not in deck.build(run)
+
+
+def test_solver_settings_reach_the_deck():
+    segments = [deck.Segment(0.0, 32, 16)]
+    run = deck.ChannelRun("h.spice", "c.spice", deck.Path(__file__).parent.parent, "a", 1.8, segments, 1e-3)
+    text = deck.build(run)
+    assert ".option method=gear reltol=0.001" in text
+    assert "tran 5e-07 0.001 0 1e-06" in text
+    assert "rusage all" in text
+    fine = deck.ChannelRun("h.spice", "c.spice", deck.Path(__file__).parent.parent, "b", 1.8, segments, 1e-3,
+                           reltol=1e-4, max_step=0.125e-6)
+    text = deck.build(fine)
+    assert ".option method=gear reltol=0.0001" in text
+    assert "tran 5e-07 0.001 0 1.25e-07" in text

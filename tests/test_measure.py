@@ -43,46 +43,6 @@ def test_duty_refuses_periods_outside_the_run():
         measure.duty_pct(time, value, VDD, period, period, 4)
 
 
-def count_waves(counts, pulse_starts, cycle=15.625e-6):
-    """VALID pulses one cycle long, with COUNT changing as each pulse starts."""
-    time = np.arange(0, pulse_starts[-1] + 4 * cycle, 0.1e-6)
-    valid = np.zeros_like(time)
-    bits = [np.zeros_like(time) for _ in range(13)]
-    for start, total in zip(pulse_starts, counts):
-        valid[(time >= start) & (time < start + cycle)] = VDD
-        for weight in range(13):
-            if (total >> weight) & 1:
-                bits[weight][time >= start] = VDD
-            else:
-                bits[weight][time >= start] = 0.0
-    return time, valid, bits
-
-
-def test_window_counts_read_each_valid_pulse():
-    time, valid, bits = count_waves([300, 30, 4097], [20e-3, 30e-3, 40e-3])
-    found = measure.window_counts(time, valid, bits, VDD)
-    assert [total for _, total in found] == [300, 30, 4097]
-    assert [when for when, _ in found] == pytest.approx([20e-3, 30e-3, 40e-3], abs=1e-6)
-
-
-def test_window_counts_keep_bit_order():
-    time, valid, bits = count_waves([1, 4096], [1e-3, 2e-3])
-    assert [total for _, total in measure.window_counts(time, valid, bits, VDD)] == [1, 4096]
-
-
-def test_window_counts_refuse_a_half_level_bit():
-    time, valid, bits = count_waves([5], [1e-3])
-    bits[3][:] = 0.5 * VDD
-    with pytest.raises(measure.MeasureError):
-        measure.window_counts(time, valid, bits, VDD)
-
-
-def test_window_counts_need_thirteen_bits():
-    time, valid, bits = count_waves([5], [1e-3])
-    with pytest.raises(measure.MeasureError):
-        measure.window_counts(time, valid, bits[:12], VDD)
-
-
 def test_window_ending_at_picks_the_pulse_after_the_end():
     windows = [(20.01e-3, 310), (30.01e-3, 305), (40.01e-3, 31)]
     assert measure.window_ending_at(windows, 30e-3, 0.2e-3) == 305
@@ -146,3 +106,44 @@ def test_settle_time_refuses_a_value_that_never_settles():
     value[-1] = 1.5
     with pytest.raises(measure.MeasureError):
         measure.settle_time(time, value, 1e-3, 2e-3, 1e-3)
+
+
+def spike_train(starts, width=150e-9, step=10e-9, stop=None):
+    """A SPIKE waveform: full-swing pulses with 2 ns edges, sampled every 10 ns."""
+    stop = stop or starts[-1] + 1e-6
+    time = np.arange(0.0, stop, step)
+    value = np.zeros_like(time)
+    for start in starts:
+        value[(time >= start) & (time < start + width)] = VDD
+    return time, value
+
+
+def test_spike_edges_find_a_known_train():
+    starts = [1e-6 + index * 66.7e-6 for index in range(30)]
+    time, value = spike_train(starts)
+    edges = measure.spike_edges(time, value, VDD)
+    assert len(edges) == 30
+    assert edges == pytest.approx(starts, abs=20e-9)
+
+
+def test_spike_edges_ignore_ringing_and_runts():
+    time, value = spike_train([1e-6, 5e-6])
+    # ringing down to mid-supply inside the first pulse, and a runt that never reaches 0.7 VDD
+    value[(time >= 1.05e-6) & (time < 1.08e-6)] = 0.5 * VDD
+    value[(time >= 3e-6) & (time < 3.1e-6)] = 0.6 * VDD
+    assert len(measure.spike_edges(time, value, VDD)) == 2
+
+
+def test_spike_edges_keep_two_pulses_that_return_low():
+    # two pulses 60 ns apart that return to VSS between them are two edges
+    time, value = spike_train([1e-6, 1.06e-6], width=30e-9)
+    assert len(measure.spike_edges(time, value, VDD)) == 2
+
+
+def test_spike_edges_refuse_a_garbled_waveform():
+    time, value = spike_train([1e-6])
+    value[5] = np.nan
+    with pytest.raises(measure.MeasureError):
+        measure.spike_edges(time, value, VDD)
+    with pytest.raises(measure.MeasureError):
+        measure.spike_edges(time[:10], value[:9], VDD)

@@ -10,7 +10,6 @@ module huiband_logic_tb;
   logic        range_b = 1'b0;
   logic        spike = 1'b0;
   logic        triclk;
-  logic        sqr;
   logic        valid;
   logic [12:0] count;
 
@@ -49,10 +48,10 @@ module huiband_logic_tb;
 
   // unknown outputs after reset
   always @(posedge clk) begin
-    if ((^{triclk, sqr, valid, count}) === 1'bx) begin
+    if ((^{triclk, valid, count}) === 1'bx) begin
       unknowns++;
-      if (unknowns < 5) $display("unknown output at %0t ns: triclk %b sqr %b valid %b count %b",
-                                 $time, triclk, sqr, valid, count);
+      if (unknowns < 5) $display("unknown output at %0t ns: triclk %b valid %b count %b",
+                                 $time, triclk, valid, count);
     end
   end
 
@@ -77,7 +76,7 @@ module huiband_logic_tb;
     end
   end
 
-  // triangle clock and square wave against their phases
+  // triangle clock against its phases
   int phase_checks = 0;
   task automatic check_clock(input int period);
     int phase;
@@ -87,9 +86,9 @@ module huiband_logic_tb;
     for (int cycle = 0; cycle < 4 * period; cycle++) begin
       phase = cycle % period;
       #1;
-      if (triclk !== (phase < period / 2) || sqr !== (phase < period / 4 || phase >= 3 * period / 4)) begin
+      if (triclk !== (phase < period / 2)) begin
         failures++;
-        $display("FAIL clock phase %0d of %0d: triclk %b sqr %b", phase, period, triclk, sqr);
+        $display("FAIL clock phase %0d of %0d: triclk %b", phase, period, triclk);
       end
       phase_checks++;
       @(posedge clk);
