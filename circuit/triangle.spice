@@ -1,100 +1,80 @@
 * Triangle generator
 .subckt triangle VDD VSS TRICLK RST_N IBIAS TRI TRIREF
 
-* bias input
-* Two PMOS units take the leg, so every unit copy below carries half of it.
-XMB1 IBIAS IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMB2 IBIAS IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* mirror the leg, and take MID from the same diode
+* The leg's diode node is the mid-supply reference. It carries the whole leg, so the servo target and the precharge have a real current behind them, and the up source sits on average at the diode's own drain voltage.
+XMB1 IBIAS IBIAS VDD VDD sky130_fd_pr__pfet_01v8_hvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; high Vt and long, puts MID near 0.9 V at tt
+XMB2 IBIAS IBIAS VDD VDD sky130_fd_pr__pfet_01v8_hvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; second unit, each carries half the leg
 
 * up current, always on
-* 64 um2 per unit keeps the up/down mismatch inside the servo range.
-XMPU UPD IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* Small static switches, turned only by RST_N, so the source stays saturated and never disturbs IBIAS.
-XMSU UPD RST_N TRI VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.4 ps=1.4
-XMSR UPD RSTB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.4 ps=1.4
+XMPU UPD IBIAS VDD VDD sky130_fd_pr__pfet_01v8_hvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 80 um2 units hold the up/down imbalance to 2.3 % one sigma
+XMSU UPD RST_N TRI VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.4 ps=1.4 ; static switch, turned by RST_N only
+XMSR UPD RSTB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.4 ps=1.4 ; dumps the up current in reset
 
-* NMOS bias
-* Same unit as the up source, so the down current tracks it.
-XMPR NBIAS IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* W/L of 0.5 against the 0.021 of the tails sets the tail currents near IBIAS/32.
-XMNR NBIAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* NMOS reference, cascoded like the sinks
+XMPR NC IBIAS VDD VDD sky130_fd_pr__pfet_01v8_hvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; same unit as the up source
+XMNC NC NC NB VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; cascode diode, small so the sink's drain carries little charge
+XMNR NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; same unit as the sinks
 
 * down current, twice the up current, steered
-* Two units trimmed to 7.7 um, which cancels the measured systematic excess of the sinks at tt.
-* The idle half goes to VDD, so DNX moves by only a few hundred mV and the sink never leaves saturation.
-XMND1 DNX NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=7.7 l=16 ad=2.23 as=2.23 pd=15.98 ps=15.98
-XMND2 DNX NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=7.7 l=16 ad=2.23 as=2.23 pd=15.98 ps=15.98
-XMSD TRI DN DNX VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.4 ps=1.4
-* An 8 um dump switch holds DNX near 1.1 V, close to the top of TRI, which keeps the charge step at each down edge small.
-XMSV VDD DNB DNX VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.15 as=0.15 pd=1.6 ps=1.6
+* The cascodes keep the sinks at the reference's drain voltage wherever TRI is, so the nominal imbalance stays under 0.4 % at every corner. The idle half goes to VDD through a long follower, so DNX stays near the top of TRI.
+XMND1 DM NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; matched to XMNR
+XMND2 DM NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; matched to XMNR
+XMNK1 DNX NC DM VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; matched to XMNC
+XMNK2 DNX NC DM VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; matched to XMNC
+XMSD TRI DN DNX VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.4 ps=1.4 ; steering switch into TRI
+XMSV VDD DNB DNX VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.15 as=0.15 pd=1.6 ps=1.6 ; weak dump follower, holds DNX near 1.1 V at tt
 
 * integrating capacitor
-* Sized with the pin loads for 200 mV peak-to-peak at the nominal leg current.
-XCT TRI VSS sky130_fd_pr__cap_mim_m3_1 w=13 l=13
+XCT TRI VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12 ; with both comparators' gates, 190 mV peak-to-peak at tt
 
 * mean follower, first section
-* A fast section with about 15 mV of ripple, so the servo sees the mean with little delay.
-* Tails are single 0.5/20 devices, the smallest current the NMOS bias gives without a stack. 0.42 um wide, the model does not converge at ss and 0 C.
-* The 2/4 input pairs keep the offset near 2 mV, and the 1/8 loads sit well inside the headroom at 1.62 V.
-XMT1 S1 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.6 ps=1.6
-XM1A D1 TRI S1 VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM1B MEAN MEAN S1 VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMP1A D1 D1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMP1B MEAN D1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* Sets the first follower's time constant near 1.5 periods.
-XC1 MEAN VSS sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+* It sits inside the servo loop, so it is fast, with about 10 mV of ripple on MEAN.
+XMT1 S1 NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.8 l=20 ad=0.23 as=0.23 pd=2.18 ps=2.18 ; IBIAS/10, sets the loop's damping with XC1
+XM1A D1 TRI S1 VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; long for low offset
+XM1B MEAN MEAN S1 VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; matched to XM1A
+XMP1A D1 D1 VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.5 l=10 ad=0.15 as=0.15 pd=1.6 ps=1.6 ; high Vt, so D1 sits near MEAN
+XMP1B MEAN D1 VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.5 l=10 ad=0.15 as=0.15 pd=1.6 ps=1.6 ; matched to XMP1A
+XC1 MEAN VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6 ; servo overshoot under 12 % at ff_hot
 
 * mean follower, second section
-* Its time constant of about two periods takes the ripple below 2 mV on TRIREF.
-XMT2 S2 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.6 ps=1.6
-XM2A D2 MEAN S2 VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM2B TRIREF TRIREF S2 VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMP2A D2 D2 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMP2B TRIREF D2 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* Sets the second follower's time constant near two periods.
-XC2 TRIREF VSS sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+* Each comparator's triangle pair couples about 25 fF from TRI into TRIREF while TRI is above TRIREF. The large capacitor keeps that bump, and so the ripple, near 1 mV.
+XMT2 S2 NB VSS VSS sky130_fd_pr__nfet_01v8 w=2.2 l=20 ad=0.64 as=0.64 pd=4.98 ps=4.98 ; IBIAS/4, TRIREF settles in about 1 ms
+XM2A D2 MEAN S2 VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; long for low offset
+XM2B TRIREF TRIREF S2 VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; matched to XM2A
+XMP2A D2 D2 VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.5 l=20 ad=0.15 as=0.15 pd=1.6 ps=1.6 ; high Vt and long, so D2 sits near TRIREF
+XMP2B TRIREF D2 VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.5 l=20 ad=0.15 as=0.15 pd=1.6 ps=1.6 ; matched to XMP2A
+XC2 TRIREF VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=3 ; 5.4 pF against the comparators' kick
 
 * servo transconductor
-* Proportional, with its output straight into TRI, because TRI already integrates the imbalance.
-* One tail unit sets a loop crossover near 0.4 of the first follower's pole, and a correction range of about 6 % of the up current.
-XMT3 S3 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.6 ps=1.6
-XM3A D3 MID S3 VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM3B TRI MEAN S3 VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMP3A D3 D3 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMP3B TRI D3 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Proportional, with its output straight into TRI, because TRI already integrates the imbalance. Its tail is 12 % of the up current, against a 3-sigma imbalance of 7 %.
+XMT3 S3 NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.6 ps=1.6 ; IBIAS/16, the correction range
+XM3A D3 IBIAS S3 VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; long for low offset
+XM3B TRI MEAN S3 VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; matched to XM3A
+XMP3A D3 D3 VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.5 l=4 ad=0.15 as=0.15 pd=1.6 ps=1.6 ; short, keeps the mirror pole out of the loop
+XMP3B TRI D3 VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.5 l=4 ad=0.15 as=0.15 pd=1.6 ps=1.6 ; matched to XMP3A
 
-* mid-supply reference
-* Two high-Vt diodes of 40 um length, each in its own well, split VDD in half at about 0.3 nA (tt).
-XMH1 H1 MID VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.4 ps=1.4
-XMH2 MID MID H1 VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.4 ps=1.4
-XML1 L1 VSS MID MID sky130_fd_pr__pfet_01v8_hvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.4 ps=1.4
-XML2 VSS VSS L1 MID sky130_fd_pr__pfet_01v8_hvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.4 ps=1.4
-* Holds MID against the kick of the precharge switches.
-XCM MID VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-
-* precharge to mid-supply
-* Half-micron switches, so their off-state leak is small against the pA-level divider.
-XMRT TRI RSTB MID VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.4 ps=1.4
-XMRM MEAN RSTB MID VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.4 ps=1.4
-XMRR TRIREF RSTB MID VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.4 ps=1.4
+* precharge to MID
+XMRT TRI RSTB IBIAS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.4 ps=1.4 ; reset switch
+XMRM MEAN RSTB IBIAS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.4 ps=1.4 ; reset switch
+XMRR TRIREF RSTB IBIAS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.4 ps=1.4 ; reset switch
 
 * phase logic
 * The down current stays on VDD while RST_N is low, so the first phase after release starts from the precharged mean.
-* Minimum gates on full-swing inputs, with high-Vt PMOS for low leakage.
-XMI1P RSTB RST_N VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
-XMI1N RSTB RST_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
-XMO1P NO TRICLK VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
-XMO2P DN RSTB NO VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
-XMO1N DN TRICLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
-XMO2N DN RSTB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
-XMI2P DNB DN VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
-XMI2N DNB DN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+XMI1P RSTB RST_N VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4 ; minimum, high Vt for low leakage
+XMI1N RSTB RST_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4 ; minimum
+XMO1P NO TRICLK VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4 ; minimum
+XMO2P DN RSTB NO VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4 ; minimum
+XMO1N DN TRICLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4 ; minimum
+XMO2N DN RSTB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4 ; minimum
+XMI2P DNB DN VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4 ; minimum
+XMI2N DNB DN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4 ; minimum
 
 * wire loads
 CWT TRI VSS 5f
 CWM MEAN VSS 3f
 CWR TRIREF VSS 5f
-CWB IBIAS VSS 3f
-CWN NBIAS VSS 3f
-CWH MID VSS 3f
+CWB IBIAS VSS 5f
+CWN NB VSS 3f
+CWC NC VSS 3f
 .ends triangle
