@@ -71,10 +71,12 @@ XMI2P DNB DN VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.12 as=0.12 p
 XMI2N DNB DN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4 ; minimum
 
 * wire loads
+* DM gets the wire between the four sink devices. During the supply ramp the sinks stay off until MID has charged its load, and with only junctions on DM the solver cut its step to picoseconds there for tens of microseconds.
 CWT TRI VSS 5f
 CWM MEAN VSS 3f
 CWR TRIREF VSS 5f
 CWB IBIAS VSS 5f
 CWN NB VSS 3f
+CWD DM VSS 10f
 CWC NC VSS 3f
 .ends triangle
