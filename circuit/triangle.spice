@@ -29,17 +29,17 @@ XMSV VDD DNB DNX VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.15 as=0.15 pd=1.6 ps
 XCT TRI VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12 ; with both comparators' gates, 190 mV peak-to-peak at tt
 
 * mean follower, first section
-* It sits inside the servo loop, so it is fast, with about 10 mV of ripple on MEAN.
-XMT1 S1 NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.8 l=20 ad=0.23 as=0.23 pd=2.18 ps=2.18 ; IBIAS/10, sets the loop's damping with XC1
+* It sits inside the servo loop, so it is fast, and MEAN carries about 40 mV of ripple at tt.
+XMT1 S1 NB VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=20 ad=0.35 as=0.35 pd=2.98 ps=2.98 ; 3/20 of IBIAS, sets the loop's damping with XC1
 XM1A D1 TRI S1 VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; long for low offset
 XM1B MEAN MEAN S1 VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; matched to XM1A
-XMP1A D1 D1 VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.5 l=10 ad=0.15 as=0.15 pd=1.6 ps=1.6 ; high Vt, so D1 sits near MEAN
-XMP1B MEAN D1 VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.5 l=10 ad=0.15 as=0.15 pd=1.6 ps=1.6 ; matched to XMP1A
-XC1 MEAN VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6 ; servo overshoot under 12 % at ff_hot
+XMP1A D1 D1 VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.5 l=20 ad=0.15 as=0.15 pd=1.6 ps=1.6 ; high Vt and long, so D1 sits near MEAN
+XMP1B MEAN D1 VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.5 l=20 ad=0.15 as=0.15 pd=1.6 ps=1.6 ; matched to XMP1A
+XC1 MEAN VSS sky130_fd_pr__cap_mim_m3_1 w=8 l=8 ; servo overshoot under 6 % at ff_hot
 
 * mean follower, second section
 * Each comparator's triangle pair couples about 25 fF from TRI into TRIREF while TRI is above TRIREF. The large capacitor keeps that bump, and so the ripple, near 1 mV.
-XMT2 S2 NB VSS VSS sky130_fd_pr__nfet_01v8 w=2.2 l=20 ad=0.64 as=0.64 pd=4.98 ps=4.98 ; IBIAS/4, TRIREF settles in about 1 ms
+XMT2 S2 NB VSS VSS sky130_fd_pr__nfet_01v8 w=2.2 l=20 ad=0.64 as=0.64 pd=4.98 ps=4.98 ; about IBIAS/4, TRIREF settles in about 1 ms
 XM2A D2 MEAN S2 VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; long for low offset
 XM2B TRIREF TRIREF S2 VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; matched to XM2A
 XMP2A D2 D2 VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.5 l=20 ad=0.15 as=0.15 pd=1.6 ps=1.6 ; high Vt and long, so D2 sits near TRIREF
