@@ -50,8 +50,6 @@ XTD vdd 0 iduty d0 d1 d2 d3 d4 d5 sqp sqn trim_duty
 XTL vdd 0 idelay triclk l0 l1 l2 l3 l4 sqp sqn trim_delay
 XX vdd 0 cmp sqt rect xor2
 
-* start the mid-supply nodes near VDD/2
-.nodeset v(xtri.mid)={vdd/2} v(tri)={vdd/2} v(xtri.mean)={vdd/2} v(triref)={vdd/2}
 
 * integrate with gear
 * The trapezoidal rule rings on the comparator outputs by a few mV each step.

@@ -5,7 +5,7 @@
 XMPB IBIAS IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; leg diode
 XMPN NB IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one leg into the unit diode
 XMPC VCAS IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one leg into the cascode bias
-XMD NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=14 l=16 ad=4.06 as=4.06 pd=28.58 ps=28.58 ; seven units
+XMD NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=28 l=16 ad=8.12 as=8.12 pd=56.58 ps=56.58 ; fourteen units
 
 * cascode bias
 * VCAS is a cascode gate drop above a unit gate drop, so the units keep about 0.5 V of drain voltage.
@@ -23,7 +23,7 @@ XMKN TRIMN VCAS KN VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.
 XMUH KN NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * The units sink current, so the comparator's load diode carries more and its mirror pole gets faster.
-* With the leg at an eighth of a bias unit, a unit is a 56th of a bias unit, near 22 pA in range A at tt.
+* With the leg at a quarter of a bias unit, a unit is a 56th of a bias unit, near 22 pA in range A at tt.
 
 * code inverters
 * Static inputs, so only leakage matters.

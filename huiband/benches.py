@@ -30,6 +30,7 @@ STARTUP_SPAN = {"a": 8e-3, "b": 8e-3}
 STARTUP_BAND = 2e-3
 TRIREF_DRIFT = 1e-3
 POWER_PERIODS = {"a": 1, "b": 4}
+RUN_MARGIN = 2e-6
 EDGE_VECTORS = ["v(xch.cmp)", "v(xch.xrect.sqt)", "v(rect)", "v(xch.tri)", "v(xch.triref)"]
 CMP, SQT, TRI, TRIREF = EDGE_VECTORS[0], EDGE_VECTORS[1], EDGE_VECTORS[3], EDGE_VECTORS[4]
 
@@ -149,7 +150,7 @@ def probe_segments(band, duty_mid, delay_mid, duty_probe, delay_probe):
     mid_start = RELEASE + SETTLE[band]
     duty_start = mid_start + MEASURE_PERIODS * period
     delay_start = duty_start + span
-    stop = delay_start + span
+    stop = delay_start + span + RUN_MARGIN
     segments = [
         Segment(0.0, duty_mid, delay_mid),
         Segment(duty_start, duty_mid + duty_probe, delay_mid),
@@ -170,7 +171,7 @@ def probe_once(context, band, duty_mid, delay_mid, offset, name):
     check_settled(data, mid_start, duty_start, period)
     mid = edge_report(data, mid_start, duty_start, 1.8, period)
     duty = edge_report(data, duty_start + period, delay_start, 1.8, period)
-    delay = edge_report(data, delay_start + period, stop, 1.8, period)
+    delay = edge_report(data, delay_start + period, stop - RUN_MARGIN, 1.8, period)
     shifts = {}
     for label, probe_edges, change in (("duty", duty, duty_probe), ("delay", delay, delay_probe)):
         for key in ("rise", "fall"):
@@ -222,12 +223,13 @@ def held(context, header, vdd, band, codes, name, offset=0.0):
     """Zero-input run with fixed codes: duty, offset and triangle amplitude."""
     period = PERIOD[band]
     start = RELEASE + SETTLE[band]
-    stop = start + MEASURE_PERIODS * period
+    stop = start + MEASURE_PERIODS * period + RUN_MARGIN
     segments = [Segment(0.0, codes.duty_code, codes.delay_code)]
     data = channel(context, header, vdd, band, segments, stop, name, EDGE_VECTORS, offset=offset).data
-    check_settled(data, start, stop, period)
-    edges = edge_report(data, start, stop, vdd, period)
-    pp = triangle_pp(data, start, stop)
+    end = start + MEASURE_PERIODS * period
+    check_settled(data, start, end, period)
+    edges = edge_report(data, start, end, vdd, period)
+    pp = triangle_pp(data, start, end)
     return {
         "duty": measure.duty_pct(data["time"], data["v(rect)"], vdd, start, period, MEASURE_PERIODS),
         "offset": trim.offset_mv(edges["fall"] - edges["rise"], pp, period),
@@ -377,8 +379,8 @@ def bench_power(context):
         span = POWER_PERIODS[band] * tone
         start = RELEASE + SETTLE[band]
         segments = [Segment(0.0, found["codes"].duty_code, found["codes"].delay_code, level)]
-        outcome = channel(context, context.header, context.vdd, band, segments, start + span, f"power_{band}",
-                          ["i(vdd)"], frequency)
+        outcome = channel(context, context.header, context.vdd, band, segments, start + span + RUN_MARGIN,
+                          f"power_{band}", ["i(vdd)"], frequency)
         return -measure.mean_over_periods(outcome.data["time"], outcome.data["i(vdd)"], start, span, 1)
 
     for band, current in both_bands(power).items():
@@ -409,11 +411,11 @@ def bench_numerics(context):
     """
     period = PERIOD["a"]
     start = RELEASE + SETTLE["a"]
-    zero_stop = start + MEASURE_PERIODS * period
+    zero_stop = start + MEASURE_PERIODS * period + RUN_MARGIN
     pp_run = held(context, context.header, context.vdd, "a",
                   trim.TrimResult(trim.DUTY_MID, trim.DELAY_MID, float("nan"), True), "pp_a")
     level, frequency = full_scale(context, context.header, context.vdd, "a", pp_run["pp"])
-    full_stop = start + 2.0 / frequency
+    full_stop = start + 2.0 / frequency + RUN_MARGIN
     figures = {}
     for label, reltol, scale in (("coarse", 1e-3, 1.0), ("fine", 1e-4, 0.5)):
         max_step = scale * period / 250

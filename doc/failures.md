@@ -44,8 +44,17 @@ Each entry is a failure met while the design was built, with its cause and the f
 - On the triangle's rising edge, Z fell on a 4-unit sink alone, 2.5 times slower than the other edge (3.9 % of T against 2 %). The follower, a smaller load and a PMOS hysteresis switch driven by ZB brought it to 2.04 % (range A) and 2.12 % (range B) at tt.
 - Followers on both sides of Y together with the MIM snap from OUT to Z chattered on the slow edge. Only the NMOS follower was kept.
 - A narrow long NMOS (0.42 um by 20 um) does not converge at ss and 0 C. The long devices are 0.5 um wide or split.
+- The first cut's 4 mV of steered hysteresis cost about 0.55 % of T of delay at ss_cold. With clamps that leave the output side at its trip point the edges stay single in the delay bench without it, so the steered current is gone.
+- The diode clamp from the output side to the diode side let the output side rise about 0.4 V above its trip point, and the falling edge had to slew all of it back (1.6 % of T at ss_cold). A replica clamp now drains the output side along an exponential curve about 200 mV above the diode side, so the output side slides back to the trip point as the excess current falls before the crossing.
+- A PMOS follower from Z as the second clamp, mirroring the NMOS one, worked at tt but not at the corners. At ss_cold the output side sits near 0.75 V, below a PMOS threshold above VSS, and at ff_hot a low-Vt follower conducted at zero gate drive and held Z above the next stage's trip point. With a booster on ZB and the MIM snap on Z, the pair of follower loops oscillated after each decision (51 edges in a millisecond).
+- A 4 um2 mirror load gave 12 to 13.5 mV of offset one sigma (ten samples at tt), twice the budget. A 16 um2 load at W/L of 1 gives 5.8 mV at tt and 6.0 mV at ss_cold, and stays in weak inversion at the range B current. A 1/8 W/L load of the same area moved into moderate inversion in range B, where the falling edge slowed to 1.97 % of T.
+- 16 um2 input pairs loaded the triangle with their gate capacitance: the triangle lost 13 % of its amplitude and TRIREF carried 21 mV of ripple. 4 um2 pairs leave 7 mV, and the offset is set by the load in any case.
+- Unit-finger tails and sinks cost one device evaluation each at every step of the whole channel's run. The tails and the sink are now one device each, sized against the 2 um diode for the narrow-width effect, which gives a 10 um device 23 to 32 % more current a micron than a 2 um one.
+- A 0.5 um long PMOS in the decision inverter leaked about 2 nA while Z sat 0.4 V below VDD. It is now 1 um long.
 
 ## Trim cells
+
+The first cut's ramp-and-detector trim cells were replaced by a second comparator instance and current DACs. Their lessons are kept here.
 
 - The first cells held a unit MIM for each step (190 capacitors and 268 MOS in the four cells), so they cost 60 % of the channel's equations and simulated at about 9 CPU-minutes for 5 ms of channel time. They also jittered by up to 50 us in the channel, because their latches flipped numerically. They were replaced by cells with one steered leg ramp for each edge and one MIM a bit (`m=2^k`).
 - The kit's MIM edge term (0.15 um a side, 0.055 to 0.245 over the corners) would break binary ratios by up to 15 % with scaled plates. Each bit is a 1 um unit with `m=2^k`.
@@ -56,6 +65,14 @@ Each entry is a failure met while the design was built, with its cause and the f
 - A switched enable device on the detector let its node float to 2.1 V, and that charge tripped the detector on the next edge. It is now an always-on current limiter.
 - With the latch driven from the detector node, the leg dump could start before the detector had snapped, and both halves hung at mid-level. The latch now follows the snapped inverter output.
 - Steps of 1.1 % and 0.55 % of T with unit legs exceeded the 1 % and 0.5 % targets. The four trim legs now carry 1.35 units.
+- In the whole channel the ramp cells' timing moved with the solver: SQT edges shifted by 0.5 to 2 us between runs with the square chain untouched, and a change of the solver's rounding moved the duty by 25 % of T. Floating detector nodes, code capacitors held only by leakage behind off switches, and a ratioed latch were the causes, and a base delay that followed a PMOS threshold kept the codes from holding over the corners. The square wave now comes from a second comparator, and the trims are DACs of mirror devices.
+
+## Trim DACs
+
+- With PMOS units and switches, the delay DAC's crossbar stacked two high-Vt PMOS below the units. At ss_cold the units ran out of headroom while the triangle fell, and the square comparator's falling edge moved 6 % of T late at mid codes.
+- NMOS switches into the load nodes starved once the comparator's output side rose toward 1.1 V at ss_cold, because the switch's gate drive fell below its threshold with body effect.
+- The units' drain capacitance, about 40 fF across the bits, hung on the square comparator's load nodes through the switches and tripled the slew time of its output side, which added 1.3 % of T to its delay. Cascodes at the DAC outputs now hide it, and the square comparator's delay difference to the signal comparator fell from 3.2 % to 1.0 % of T at ss_cold.
+- Sixty-three unit instances and their switches doubled the whole channel's simulation time. Each bit is now one device as wide as its weight, which draws one mismatch for its whole area.
 
 ## Whole-channel benches
 
