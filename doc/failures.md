@@ -5,6 +5,9 @@ Each entry is a failure met while the design was built, with its cause and the f
 ## Bias
 
 - The range switches (high-Vt PMOS, 0.42 um wide) stopped ngspice with a model-parameter error at ss and 0 C, so every ss_cold bench that used the bias cell failed its operating point. The kit's models reject that width there. The switches are now 1 um wide.
+- The legs ran 9 to 13 % high, almost all of it because the long leg devices sat about 1 V above the input diode. The host's mirror added 0.6 to 1.5 %. Each input unit and each leg now has a small cascode stacked on its mirror device, and the range switch switches both rows.
+- With 4 um by 4 um cascodes about 1.2 pF hung on IREF, and the legs conducted only about 0.25 ms after the supply ramp. The cascodes are now 1 um by 2 um.
+- Stacks of unit devices for the fractional legs carried about 15 % more than their fraction, because the lower devices run in triode. The stacked devices are narrowed to 3.6 um and 3.5 um.
 
 ## Biquad
 
@@ -21,12 +24,17 @@ Each entry is a failure met while the design was built, with its cause and the f
 ## Triangle
 
 - Unused bias legs left floating in the bench gave a singular operating point at ss_cold. Unused legs are now tied to the bench supply.
-- A six-diode mid-supply stack ran at fA, and switch leakage pulled MID to 0.78 V. Two high-Vt composite diodes 40 um long now split the supply at 0.27 nA (tt).
+- A six-diode mid-supply stack ran at fA, and switch leakage pulled MID to 0.78 V. Two high-Vt composite diodes then split the supply at 0.27 nA, but that divider still took 10.6 ms to settle at ss_cold. MID is now the cell's own PMOS bias diode node, which carries the whole leg. It tracks VDD less a high-Vt PMOS drop rather than VDD/2, which keeps the loads' headroom constant.
 - Drain-switched current sources let their drains collapse and dumped 7 to 15 fC onto TRI at each edge, so the servo ran out of range (mean 0.4 V, slope error -33 %). Switching at the sources disturbed the bias lines instead. The up source is now always on, and a double-size down sink is steered between TRI and a dump to VDD.
 - With a 0.5 um dump switch the sink's drain idled at 1.18 V and each down edge gave -2.7 % slope error. An 8 um dump switch brought it to -0.6 %.
-- A systematic sink excess gave a -40 mV mean offset. The sink units are now 7.7 um wide.
+- A systematic sink excess gave a -40 mV mean offset. The sinks are now cascoded, so they sit at the reference's drain voltage and the nominal imbalance stays under 0.4 % at every corner.
 - A diode-degenerated servo pair left its tail singular at ss_cold, because two Vgs drops do not fit under 0.81 V. A plain pair with one tail unit replaced it.
-- Tails 0.42 um wide and 20 um long stopped the operating point at ss and 0 C (a model limit). They are now 0.5 um wide.
+- Tails 0.42 um wide and 20 um long stopped the operating point at ss and 0 C (a model limit). They are now 0.5 um wide or wider. The high-Vt PMOS has no model bin above 20 um length.
+- Each comparator couples about 25 fF from TRI into TRIREF while TRI is above TRIREF, which gave 13 to 20 mV of ripple on 0.24 pF. TRIREF now has 5.4 pF behind a stronger second follower.
+- Precharging 5.4 pF and the mirror gates through MID left MID 3.8 mV short at release at ss_cold, the up mirror ran ahead of the down mirror, and TRIREF took 2.5 ms to settle. Single 80 um2 mirror units and the faster bias start-up fixed it.
+- Windows of `meas avg` that started on TRI's peaks moved the servo overshoot between 7.7 and 11.8 % for nearly identical cells. The averaging windows now start and end at TRI's mean crossings.
+- In range B the power-up cost 400k Newton iterations, because the node between the sinks and their cascodes had only junctions on it while the supply ramped. A 10 fF wire load on that node fixed it.
+- Long high-Vt loads in the first follower and the servo put a 40 to 130 us mirror pole into the loop (25 % overshoot). The servo loads are short, and the first follower keeps long loads with a tail of 3/20 of the leg.
 
 ## Integrate-and-fire converter
 
