@@ -234,9 +234,10 @@ echo "outcm_fc_mv = $&outcm_fc_mv"
 echo "outcm_ripple_mv = $&outcm_ripple_mv"
 
 * read what is left 10 ms after the last tone, against that tone
+* A 1 nV floor keeps a perfectly quiet output from printing minus infinity.
 meas tran rmax max vd from=$tr0 to=$t4
 meas tran rmin min vd from=$tr0 to=$t4
-let ring_db = 20*log10((rmax - rmin)/2/mamp)
+let ring_db = 20*log10(((rmax - rmin)/2 + 1n)/mamp)
 echo "ring_db = $&ring_db"
 
 * read the step response of the output common mode against its rest value
@@ -262,7 +263,7 @@ if cm_overshoot_pct < 0
 end
 meas tran cmrmax max ocm from=$tr0 to=$t4
 meas tran cmrmin min ocm from=$tr0 to=$t4
-let cm_ring_db = 20*log10((cmrmax - cmrmin)/2/abs(cm_step_mv/1000))
+let cm_ring_db = 20*log10(((cmrmax - cmrmin)/2 + 1n)/abs(cm_step_mv/1000))
 if abs(cm_step_mv) < 1
   echo "error: the common-mode step of $&cm_step_mv mV is too small to read"
   let cm_overshoot_pct = 1000
