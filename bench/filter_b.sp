@@ -186,7 +186,7 @@ tran $&tstep $&t4 0 $&tstep
 let vd = v(outp) - v(outn)
 let ocm = (v(outp) + v(outn))/2
 
-* biquad supply current and OUTCM error at rest, over whole triangle periods
+* read the supply current and the OUTCM error at rest, over whole triangle periods
 meas tran iq avg vddf#branch from=$tq to=$t0
 let idd_na = -iq*1e9
 echo "idd_na = $&idd_na"
