@@ -127,6 +127,7 @@ echo "fs_mv = $&fs_mv"
 
 * schedule -20 dBFS, full scale and a tone for a 300 mV triangle, five periods each, then 10 ms of silence
 * The small tone goes first, because a larger one rings into whatever follows it.
+* Each tone starts a quarter period after the one before, so what the previous tone leaves ringing is in quadrature and drops out of the amplitude to first order.
 * The input common mode steps up by 100 mV as the last tone stops, so its response and the ring share the silence.
 * The triangle is held for the silence, which tests only the filter's own ring and pays for no comparator decisions.
 let fburst = $fc
@@ -146,16 +147,16 @@ let ampmn = -ampm
 alter @vstep[pulse] = [ 0 0.1 $&t3 1u 1u 1 2 ]
 alter @vip[sin] = [ 0 $&amps $&fburst $&t0 0 ]
 alter @vip1[sin] = [ 0 $&ampsn $&fburst $&t1 0 ]
-alter @vip2[sin] = [ 0 $&amp $&fburst $&t1 0 ]
-alter @vip3[sin] = [ 0 $&ampn $&fburst $&t2 0 ]
-alter @vip4[sin] = [ 0 $&ampm $&fburst $&t2 0 ]
-alter @vip5[sin] = [ 0 $&ampmn $&fburst $&t3 0 ]
+alter @vip2[sin] = [ 0 $&amp $&fburst $&t1 0 90 ]
+alter @vip3[sin] = [ 0 $&ampn $&fburst $&t2 0 90 ]
+alter @vip4[sin] = [ 0 $&ampm $&fburst $&t2 0 180 ]
+alter @vip5[sin] = [ 0 $&ampmn $&fburst $&t3 0 180 ]
 alter @vin[sin] = [ 0 $&ampsn $&fburst $&t0 0 ]
 alter @vin1[sin] = [ 0 $&amps $&fburst $&t1 0 ]
-alter @vin2[sin] = [ 0 $&ampn $&fburst $&t1 0 ]
-alter @vin3[sin] = [ 0 $&amp $&fburst $&t2 0 ]
-alter @vin4[sin] = [ 0 $&ampmn $&fburst $&t2 0 ]
-alter @vin5[sin] = [ 0 $&ampm $&fburst $&t3 0 ]
+alter @vin2[sin] = [ 0 $&ampn $&fburst $&t1 0 90 ]
+alter @vin3[sin] = [ 0 $&amp $&fburst $&t2 0 90 ]
+alter @vin4[sin] = [ 0 $&ampmn $&fburst $&t2 0 180 ]
+alter @vin5[sin] = [ 0 $&ampm $&fburst $&t3 0 180 ]
 let tq = t0 - 1m
 let ts = t1 - 2/fburst
 let tb = t2 - 2/fburst
