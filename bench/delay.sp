@@ -26,7 +26,7 @@ XTRI vdd 0 triclk rst_n itri tri triref triangle
 VCM cm 0 0.9
 RIP cm inp 10k
 RIN cm inn 10k
-XFILT vdd 0 inp inn outp outn ifilt outcm biquad
+XFILT vdd 0 inp inn outp outn ifilt outcm vdd biquad
 
 * signal comparator, trim inputs open, XOR as its load
 XCMP vddc 0 outp outn tri triref icmp cmptp cmptn cmp comparator

@@ -58,7 +58,7 @@ RIP sip inp 10k
 RIN sin inn 10k
 
 * device under test
-XDUT vddf 0 inp inn outp outn ifilt outcm biquad
+XDUT vddf 0 inp inn outp outn ifilt outcm vdd biquad
 
 .control
 set tper = 62.5u

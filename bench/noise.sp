@@ -39,7 +39,7 @@ RIP sip inp 10k
 RIN sin inn 10k
 
 * device under test
-XDUT vdd 0 inp inn outp outn ifilt outcm biquad
+XDUT vdd 0 inp inn outp outn ifilt outcm vdd biquad
 
 .control
 set vsup = 0

@@ -1,5 +1,5 @@
 * Bandpass biquad
-.subckt biquad VDD VSS INP INN OUTP OUTN IBIAS OUTCM
+.subckt biquad VDD VSS INP INN OUTP OUTN IBIAS OUTCM RST_N
 
 * leg diode
 XMPB1 IBIAS IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; PMOS unit, 40 um2 because mirror mismatch moves fc directly
@@ -123,6 +123,13 @@ XC2N OUTN VSS sky130_fd_pr__cap_mim_m3_1 w=45.2 l=45.2
 XMNO VDD VB1 OUTCM OUTCM sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; M1's current density at one Z unit, p-well on OUTCM as M1's on OUT
 XMNS OUTCM Z VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58 ; Z unit
 XCO OUTCM VSS sky130_fd_pr__cap_mim_m3_1 w=44 l=44 ; 3.9 pF holds each comparator kick under half a millivolt
+
+* power-up reset of the follower gates
+* The gate lines charge through the pseudo-resistors at about a pA, so after a supply ramp the outputs
+* sat near 0.42 V for over 40 ms. While RST_N is low both lines are tied to VB1. The switches sit in
+* the VB1 well, and once off their gates are about 0.5 V above VB1, so they leak nothing of note.
+XMSGP G1P RST_N VB1 VB1 sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XMSGN G1N RST_N VB1 VB1 sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58 ; matched to XMSGP
 
 * wire loads
 CWIB IBIAS VSS 10f

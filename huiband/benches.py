@@ -256,7 +256,7 @@ VINP inp_host cm dc 0 ac 0.5
 VINN inn_host cm dc 0 ac 0.5 180
 RINP inp_host inp 10k
 RINN inn_host inn 10k
-XF vdd 0 inp inn outp outn ifilt outcm biquad
+XF vdd 0 inp inn outp outn ifilt outcm vdd biquad
 XC vdd 0 outp outn tri triref icmp cmptp cmptn cmp comparator
 XS vdd 0 outcm outcm tri triref isq sqtp sqtn sqt comparator
 .control

@@ -20,6 +20,13 @@ Each entry is a failure met while the design was built, with its cause and the f
 - A moderate-inversion M2 made range B only 2.8 times range A in fc. M2 is now wide and in weak inversion.
 - The pseudo-resistor's charge model at zero Vds gives different AC and transient capacitance, which corrupted an AC-based compression figure. The device is smaller, the bootstrap capacitors are larger, and compression is measured in transient only.
 - Devices 0.42 um wide fail the model's parameter check at ss. Every device in the cell is at least 0.5 um wide.
+- A single pseudo-resistor on each gate line carried 5 % of CG's current at fc. Through the bootstrap that raised Q by an eighth, and its conductance fell at full scale, which was most of the 0.52 dB of compression. Each line now goes to VB1 through eight devices in series.
+- Lowering the bootstrap fraction while the single pseudo-resistor was still in place made compression worse (0.68 dB), because its share of CG's current grew.
+- The common-mode loop through the output loads rang: a 100 mV input step gave 280 mV, 44 % overshoot and 6 mV still left after 13 ms. A capacitive sense on the tail gate halved the excursion but still overshot by half. The D sources now mirror MC's diode and the loads are fixed, and the step moves the outputs 42 to 52 mV with no overshoot.
+- M2's drain headroom limits compression at ff_hot. Widening M2 or MC left 0.15 V and compression rose to 0.66 dB. A thick-oxide M2 gave the headroom but its threshold does not track the low-Vt MC, so fc spread to +17.5 %.
+- With the triangle and both comparators running throughout, a filter run took 5.4 minutes. Five-period tones, no XOR on the comparators and the triangle held in reset during the silence brought it to 1.2 to 1.6 minutes.
+- With full scale first in the tone order, its ring biased the -20 dBFS tone. The tones now run small first, each starting a quarter period after the one before.
+- After a supply ramp the follower gates charge through the pseudo-resistors at about a pA, and the outputs sat near 0.42 V for over 40 ms. PMOS switches in the VB1 well now tie both gate lines to VB1 while RST_N is low, which puts a reset pin on the cell.
 
 ## Triangle
 
