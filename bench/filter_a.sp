@@ -34,10 +34,6 @@ XSQ vdd 0 outcm outcm trc triref isq sqtrimp sqtrimn sqt comparator
 CCMP cmp 0 3f
 CSQT sqt 0 3f
 
-* start the triangle's mid-supply nodes near VDD/2
-* Its divider carries only a few pA at ss_cold, and the operating point does not converge there from zero.
-.nodeset v(xtri.mid)={vdd/2} v(tri)={vdd/2} v(xtri.mean)={vdd/2} v(triref)={vdd/2}
-
 * host input, 10 kOhm a side about a 0.9 V common mode
 * Each tone is a pair of sources, the second starting a whole number of periods later with the opposite sign, so the tone stops exactly.
 VCM cm0 0 0.9

@@ -29,8 +29,6 @@ XSQ vdd 0 outcm outcm trc triref isq sqtrimp sqtrimn sqt comparator
 CCMP cmp 0 3f
 CSQT sqt 0 3f
 
-* start the triangle's mid-supply nodes near VDD/2
-.nodeset v(xtri.mid)={vdd/2} v(tri)={vdd/2} v(xtri.mean)={vdd/2} v(triref)={vdd/2}
 
 * host input, 10 kOhm a side
 VIP sip 0 dc 0.9 ac 0.5
