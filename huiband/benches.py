@@ -18,7 +18,8 @@ from .deck import CENTRE_HZ, PERIOD, ChannelRun, Segment
 
 ROOT = Path(__file__).resolve().parent.parent
 RELEASE = 20e-6
-SETTLE = {"a": 2.5e-3, "b": 2.5e-3}
+SETTLE = {"a": 1.5e-3, "b": 1.0e-3}
+PROBE_SETTLE = {"a": 1.0e-3, "b": 0.6e-3}
 MEASURE_PERIODS = 3
 PROBE_CODES = 8
 PROBE_REACH = 6
@@ -26,7 +27,7 @@ LEVEL_CHANGE = 30e-3
 VALID_TOLERANCE = 0.2e-3
 SUPPLY_RAMP = 100e-6
 STARTUP_RELEASE = 1e-3
-STARTUP_SPAN = {"a": 8e-3, "b": 8e-3}
+STARTUP_SPAN = {"a": 4e-3, "b": 3e-3}
 STARTUP_BAND = 2e-3
 TRIREF_DRIFT = 1e-3
 POWER_PERIODS = {"a": 1, "b": 4}
@@ -147,7 +148,7 @@ def probe_segments(band, duty_mid, delay_mid, duty_probe, delay_probe):
     """Mid codes, then a duty probe, then a delay probe, each held for a settling period and the measure."""
     period = PERIOD[band]
     span = (1 + MEASURE_PERIODS) * period
-    mid_start = RELEASE + SETTLE[band]
+    mid_start = RELEASE + PROBE_SETTLE[band]
     duty_start = mid_start + MEASURE_PERIODS * period
     delay_start = duty_start + span
     stop = delay_start + span + RUN_MARGIN
@@ -418,7 +419,7 @@ def bench_numerics(context):
     full_stop = start + 2.0 / frequency + RUN_MARGIN
     figures = {}
     for label, reltol, scale in (("coarse", 1e-3, 1.0), ("fine", 1e-4, 0.5)):
-        max_step = scale * period / 250
+        max_step = scale * deck.MAX_STEP["a"]
         zero = channel(context, context.header, context.vdd, "a", [Segment(0.0, trim.DUTY_MID, trim.DELAY_MID)],
                        zero_stop, f"zero_{label}", ["v(rect)"], reltol=reltol, max_step=max_step).data
         duty = measure.duty_pct(zero["time"], zero["v(rect)"], context.vdd, start, period, MEASURE_PERIODS)

@@ -69,9 +69,16 @@ def pwl(points):
     return "pwl(" + " ".join(f"{time:.9g} {value:.9g}" for time, value in points) + ")"
 
 
+MAX_STEP = {"a": 2e-6, "b": 1e-6}
+
+
 def max_step(run):
-    """The transient's largest step: a 250th of the triangle period unless the run sets one."""
-    return run.max_step or PERIOD[run.band] / 250
+    """The transient's largest step, unless the run sets one.
+
+    Every edge is an event that the solver resolves on its own, so the maximum step only has to
+    follow the triangle and the tone. Steps of a 250th of the period cost twice the timepoints.
+    """
+    return run.max_step or MAX_STEP[run.band]
 
 
 def build(run):
@@ -88,6 +95,10 @@ def build(run):
     level = pwl(stepped(run.segments, lambda segment: segment.level, LEVEL_EDGE))
     saves = " ".join(run.saved)
     supply = f"{run.vdd:.9g}" if run.supply_ramp == 0 else pwl([(0.0, 0.0), (run.supply_ramp, run.vdd)])
+    if run.supply_ramp == 0:
+        reference = "XREF vdd iref host_iref"
+    else:
+        reference = f".param tramp={run.supply_ramp:.9g}\nXREF vdd iref host_iref_ramp"
     return f"""huiband channel run, range {run.band.upper()}
 .include {run.header}
 .include {run.netlist}
@@ -97,7 +108,7 @@ def build(run):
 
 * supply, reference and range
 VDD vdd 0 {supply}
-XREF vdd iref host_iref
+{reference}
 VRANGE range 0 {range_level:.9g}
 
 * host trim pins

@@ -55,10 +55,20 @@ def test_solver_settings_reach_the_deck():
     run = deck.ChannelRun("h.spice", "c.spice", deck.Path(__file__).parent.parent, "a", 1.8, segments, 1e-3)
     text = deck.build(run)
     assert ".option method=gear reltol=0.001" in text
-    assert "tran 5e-07 0.001 0 1e-06" in text
+    assert "tran 5e-07 0.001 0 2e-06" in text
     assert "rusage all" in text
     fine = deck.ChannelRun("h.spice", "c.spice", deck.Path(__file__).parent.parent, "b", 1.8, segments, 1e-3,
                            reltol=1e-4, max_step=0.125e-6)
     text = deck.build(fine)
     assert ".option method=gear reltol=0.0001" in text
     assert "tran 5e-07 0.001 0 1.25e-07" in text
+
+
+def test_supply_ramp_ramps_the_host_reference_too():
+    segments = [deck.Segment(0.0, 32, 16)]
+    run = deck.ChannelRun("h.spice", "c.spice", deck.Path(__file__).parent.parent, "a", 1.8, segments, 1e-3,
+                          supply_ramp=100e-6)
+    text = deck.build(run)
+    assert "VDD vdd 0 pwl(0 0 0.0001 1.8)" in text
+    assert ".param tramp=0.0001" in text
+    assert "XREF vdd iref host_iref_ramp" in text
