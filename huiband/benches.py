@@ -18,12 +18,13 @@ from .deck import CENTRE_HZ, PERIOD, ChannelRun, Segment
 
 ROOT = Path(__file__).resolve().parent.parent
 RELEASE = 20e-6
-SETTLE = {"a": 1.5e-3, "b": 1.0e-3}
+SETTLE = {"a": 1.5e-3, "b": 0.6e-3}
 PROBE_SETTLE = {"a": 1.0e-3, "b": 0.6e-3}
-MEASURE_PERIODS = 3
+MEASURE_PERIODS = 2
 PROBE_CODES = 8
 PROBE_REACH = 6
-LEVEL_CHANGE = 30e-3
+SETTLED_WINDOW = 30e-3
+FIRST_WINDOW = 20e-3
 VALID_TOLERANCE = 0.2e-3
 SUPPLY_RAMP = 100e-6
 STARTUP_RELEASE = 1e-3
@@ -287,25 +288,32 @@ def full_scale(context, header, vdd, band, pp):
     return 0.5 * pp / gain, frequency
 
 
-def level_windows(context, header, vdd, band, codes, levels, frequency, name):
-    """Hold each level for 30 ms on the window grid and read one window for each.
+def level_window(context, header, vdd, band, codes, level, frequency, name, window_end):
+    """One run at one input level from release, and the count of the window that ends at window_end.
 
-    Each figure comes from the window that starts 10 ms after its level starts, so the biquad's
-    ring has died.
+    Each level runs on its own from release, so two levels can run side by side. The window that
+    ends 30 ms after release starts 10 ms in, when the biquad's ring has died; the first window,
+    ending 20 ms in, still holds the biquad's ring-up and the triangle's settling, which lower a
+    full-scale count and raise a zero-input one.
     """
-    segments = [
-        Segment(RELEASE + index * LEVEL_CHANGE if index else 0.0, codes.duty_code, codes.delay_code, level)
-        for index, level in enumerate(levels)
-    ]
-    stop = RELEASE + len(levels) * LEVEL_CHANGE + VALID_TOLERANCE
+    segments = [Segment(0.0, codes.duty_code, codes.delay_code, level)]
+    stop = RELEASE + window_end + VALID_TOLERANCE
     outcome = channel(context, header, vdd, band, segments, stop, name, ["v(rect)"], frequency, count=True)
     for when, total in outcome.windows:
-        print(f"window ending {1e3 * when:.3f} ms: {total} counts", flush=True)
+        print(f"{name}: window ending {1e3 * when:.3f} ms, {total} counts", flush=True)
     report(f"{name}_cpu_s_per_ms", outcome.cpu_seconds / (1e3 * outcome.simulated))
-    return [
-        measure.window_ending_at(outcome.windows, RELEASE + (index + 1) * LEVEL_CHANGE, VALID_TOLERANCE)
-        for index in range(len(levels))
-    ]
+    return measure.window_ending_at(outcome.windows, RELEASE + window_end, VALID_TOLERANCE)
+
+
+def level_windows(context, header, vdd, band, codes, levels, frequency, name, window_end):
+    """Windows for several levels, one run each, two runs at a time."""
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        futures = [
+            pool.submit(level_window, context, header, vdd, band, codes, level, frequency, f"{name}_{label}",
+                        window_end)
+            for label, level in levels
+        ]
+        return [future.result() for future in futures]
 
 
 def bench_trim(context, band):
@@ -330,9 +338,8 @@ def bench_trim(context, band):
 def bench_step(context):
     found = probe(context, "a")
     level, frequency = full_scale(context, context.header, context.vdd, "a", found["pp"])
-    high, low = level_windows(
-        context, context.header, context.vdd, "a", found["codes"], [level, 0.1 * level], frequency, "step"
-    )
+    high, low = level_windows(context, context.header, context.vdd, "a", found["codes"],
+                              [("fs", level), ("m20", 0.1 * level)], frequency, "step", SETTLED_WINDOW)
     report("fs_counts", high)
     report("m20_counts", low)
     report("step_db", measure.ratio_db(high, low))
@@ -343,9 +350,8 @@ def bench_contrast(context):
     own = held(context, context.header, context.vdd, "a", found["codes"], "held_a")
     report("zero_duty_pct", own["duty"])
     level, frequency = full_scale(context, context.header, context.vdd, "a", own["pp"])
-    full, zero = level_windows(
-        context, context.header, context.vdd, "a", found["codes"], [level, 0.0], frequency, "contrast"
-    )
+    full, zero = level_windows(context, context.header, context.vdd, "a", found["codes"],
+                               [("fs", level), ("zero", 0.0)], frequency, "contrast", FIRST_WINDOW)
     report("fs_counts", full)
     report("zero_counts", zero)
     report("fs_over_zero_db", measure.contrast_db(full, zero))
@@ -354,7 +360,8 @@ def bench_contrast(context):
 def bench_channel_b(context):
     found = probe(context, "b")
     level, frequency = full_scale(context, context.header, context.vdd, "b", found["pp"])
-    (full,) = level_windows(context, context.header, context.vdd, "b", found["codes"], [level], frequency, "channel_b")
+    (full,) = level_windows(context, context.header, context.vdd, "b", found["codes"], [("fs", level)], frequency,
+                            "channel_b", FIRST_WINDOW)
     report("fs_counts", full)
 
 
