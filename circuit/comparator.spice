@@ -19,15 +19,16 @@ XMT1 T1 NB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=1
 XMT2 T2 NB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; matched to XMT1
 
 * signal pair, INP on the output side
-* 4 um2 lvt devices. The gate area loads TRI and TRIREF through the triangle pair, and 16 um2 pairs took
-* 15 % off the triangle and put 20 mV of ripple on TRIREF. The load, not the pairs, sets the offset.
-XM1P TRIMP INP T1 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM1N TRIMN INN T1 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; matched to XM1P
+* 1.4 um2 lvt devices. The triangle pair's gate area couples each decision into TRI, and the other
+* comparator sees that kick: 4 um2 pairs gave 0.36 mV at tt, 8 um2 pairs twice that. 16 um2 pairs
+* also took 13 % off the triangle. The load, not the pairs, sets most of the offset.
+XM1P TRIMP INP T1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.7 l=2 ad=0.2 as=0.2 pd=1.98 ps=1.98
+XM1N TRIMN INN T1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.7 l=2 ad=0.2 as=0.2 pd=1.98 ps=1.98 ; matched to XM1P
 
 * triangle pair, TRIREF on the output side
 * The device whose drain swings with the decision has its gate on TRIREF, the stiffer of the two.
-XM2R TRIMP TRIREF T2 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM2T TRIMN TRI T2 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; matched to XM2R
+XM2R TRIMP TRIREF T2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.7 l=2 ad=0.2 as=0.2 pd=1.98 ps=1.98
+XM2T TRIMN TRI T2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.7 l=2 ad=0.2 as=0.2 pd=1.98 ps=1.98 ; matched to XM2R
 
 * mirror load
 * 16 um2 a side keeps the offset near 6 mV one sigma, and W/L of 1 keeps the load in weak inversion at
