@@ -1,96 +1,73 @@
 * Integrate-and-fire converter
 .subckt iaf VDD VSS IN IBIAS SPIKE
 
-* bias input
-XMB1 IBIAS IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 16 um2 unit, half the leg
-XMB2 IBIAS IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; second unit
+* bias diode and charging source
+XMB IBIAS IBIAS VDD VDD sky130_fd_pr__pfet_01v8_hvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; leg diode
+XMC M1 IBIAS VDD VDD sky130_fd_pr__pfet_01v8_hvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; same as the diode, so Ic is the leg in both ranges
+* The cascode keeps the source's drain off PM. PM falls to VSS at every IN falling edge,
+* and whatever charge it holds then is lost from the membrane.
+XMCC PM G M1 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.6 ps=1.6 ; small drain on PM
 
-* charging current, steered by IN
-XMM PM IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; one unit, half the leg sets the gain
-* Both steering devices are high-Vt PMOS with their gates at VSS when on, so PM sits at one level in both states.
-XMSM P INB PM VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.4 ps=1.4 ; small drain on the detector node
-XMSD VSS IN PM VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.4 ps=1.4 ; matches XMSM
-XMIP INB IN VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4 ; minimum, IN is full-swing
+* steering by IN
+* Only NMOS junctions touch P and MEM. A PMOS drain there gets gmin and GIDL from the
+* well, a few pA, against 43 pA of input at -20 dBFS.
+XMIP INB IN VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.6 ps=1.6 ; minimum, IN is full-swing
 XMIN INB IN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4 ; minimum
+XMS P IN PM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4 ; minimum, little channel charge
+XMD PM INB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4 ; minimum
 
 * threshold reference
-* A stack of eight units is one long, dense device built from the same 1 x 2 um units as XMT.
-* XMT sees G at its gate and the membrane at its source, so it stops passing the charging current
-* when the membrane reaches kT/q ln(density ratio), about 90 mV. That level is PTAT like IREF
-* and holds no threshold voltage, so the spike rate I/(C V) stays flat over process and temperature.
-XMG G IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; one unit, half the leg
-XMD1 G G D1 VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; stack unit
-XMD2 D1 G D2 VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; stack unit
-XMD3 D2 G D3 VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; stack unit
-XMD4 D3 G D4 VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; stack unit
-XMD5 D4 G D5 VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; stack unit
-XMD6 D5 G D6 VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; stack unit
-XMD7 D6 G D7 VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; stack unit
-XMD8 D7 G VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; stack unit, ratio 16 to XMT
-* The membrane ramp couples into G through the gate of XMT, so G is held by 200 fF.
-XCG G VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; coupled step near 1 mV
+XMG1 G IBIAS GS VDD sky130_fd_pr__pfet_01v8_hvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; two in series, about a fifth of the leg
+XMG2 GS IBIAS VDD VDD sky130_fd_pr__pfet_01v8_hvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; second unit
+XMR1 G G GR VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.6 ps=1.6 ; long, sets the density ratio to XMT
+XMR2 GR G VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.6 ps=1.6 ; second unit
+XCG G VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; holds G against the swing of P
 
-* threshold device and cascode
-XMT DET G MEM VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; two stack units wide, same length
-* XMC keeps the detector node P at the membrane level until XMT saturates, then lets P rise on the whole
-* current while DET moves only a few kT/q. Charge left on DET flows into the membrane after the reset.
-XMC P G DET VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; saturates after XMT
+* threshold device
+* XMT has its source on the membrane, so it stops passing Ic once MEM reaches
+* Ut ln(density ratio x current ratio), near 130 mV. That level is PTAT like the leg.
+XMT P G MEM VSS sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.6 ps=24.6 ; wide, also empties P quickly once MEM is reset
 
-* membrane
-XCM MEM VSS sky130_fd_pr__cap_mim_m3_1 w=7.6 l=7.6 ; 300 spikes a window at full scale, range A, tt
+* membrane and reset
+XCM MEM VSS sky130_fd_pr__cap_mim_m3_1 w=7.3 l=7.3 ; about 315 spikes a window at full scale, range A, tt
+XMZ MEM SPIKE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.4 ps=1.4 ; resets MEM to VSS, slow enough that K is down first
 
 * detector
-XMPB R IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=8 ad=0.15 as=0.15 pd=1.6 ps=1.6 ; an eighth of the leg
-XMK KS P VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.4 ps=1.4 ; trips near 0.35 V on P
-* While IN is low, R is held high and XMK is cut, so a hold freezes the detector and
-* the only DC state of the loop is the idle one.
-XMKI R IN KS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4 ; on the drain side, so KS can't float into XMK
-XMPI R IN VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4 ; minimum
-XMF P R FS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.4 ps=1.4 ; positive feedback onto P, low leakage
-* The feedback is current-limited from IBIAS, so the reset of P wins even while Q is still rising.
-* Cutting it from FIRE instead made runt spikes, because the cut stalls P before the latch has set.
-XMFS FS IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; about 8 leg units
+XMK K P VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; wide, holds K down against the timer in range B
+* The keeper is cut while SPIKE is high, so K and SPIKE have no resting state in between,
+* and the reset switch can never sit half on.
+XMKS KS IBIAS VDD VDD sky130_fd_pr__pfet_01v8_hvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; weak keeper, one leg unit
+XMKC K SPIKE KS VDD sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.6 ps=1.6 ; keeper switch
 
-* firing latch
-XM1P FIRE R VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4 ; minimum, R snaps over
-XM1N FIRE R VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4 ; minimum
+* early kick
+* As K passes about 1 V, still above the inverter's window, H2 empties into PM and, while
+* IN is high, into P. The path closes again once SPIKE is up, so it cannot fire a
+* second time while the timer raises K.
+XMH2 H2 IBIAS VDD VDD sky130_fd_pr__pfet_01v8_hvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; recharges H2 between spikes
+XMKF X2 K H2 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.6 ps=1.6 ; regular Vt, an lvt device leaks 1.6 nA at ff_hot
+XMKW PM SPIKE X2 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.6 ps=1.6 ; opens the path only before SPIKE rises
 
-* Q = NOR(CLR, QB)
-XMQP1 QX CLR VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.5 ad=0.23 as=0.23 pd=2.2 ps=2.2 ; long, CLR edge is slow
-XMQP2 Q QB QX VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.23 as=0.23 pd=2.2 ps=2.2 ; doubled for the stack
-XMQN1 Q CLR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.4 ps=1.4 ; long, CLR edge is slow
-XMQN2 Q QB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4 ; minimum
+* hold
+* While SPIKE is high, H is tied to P. It follows P down once the membrane is reset and
+* recovers only slowly afterwards, so the timer pass stays open until K is back at VDD.
+XMH H IBIAS VDD VDD sky130_fd_pr__pfet_01v8_hvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; one leg unit
+XMF P SPIKE H VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.4 ps=1.4 ; drain at VDD when off, so not minimum length
 
-* QB = NOR(FIRE, Q)
-XMBP1 BX FIRE VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.23 as=0.23 pd=2.2 ps=2.2 ; doubled for the stack
-XMBP2 QB Q BX VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.23 as=0.23 pd=2.2 ps=2.2 ; doubled for the stack
-XMBN1 QB FIRE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4 ; minimum
-XMBN2 QB Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4 ; minimum
-
-* reset delay
-XMD1P QD Q VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 ; long, sets most of the reset time
-XMD1N QD Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 ; long
-XMD2P CLR QD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.4 ps=1.4 ; drives two long gates only
-XMD2N CLR QD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.4 ps=1.4 ; drives two long gates only
-
-* membrane and detector reset
-* Stacked through RM, so the off-state leak during a hold is negligible against the membrane current.
-XMRA MEM Q RM VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.6 ps=3.6 ; empties the membrane in well under 1 ns
-XMRD P Q RM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4 ; P is small
-XMRB RM Q VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.6 ps=3.6 ; matches XMRA
-* Dummy driven from QB returns the channel charge that XMRA and XMRD leave behind when Q falls.
-XMRC MEM QB MEM VSS sky130_fd_pr__nfet_01v8 w=0.96 l=0.15 ad=0.28 as=0.28 pd=2.5 ps=2.5 ; half of XMRA plus half of XMRD
-* R is restored from QD, one stage after Q, so the latch has set before its own cause goes away.
-XMRP R QD VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4 ; minimum
+* reset timer
+* The lvt device runs in strong inversion on the high-Vt diode's gate voltage, so its
+* current grows only 1.4 times when the leg grows four times between ranges.
+XML Y IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 ad=0.15 as=0.15 pd=1.6 ps=1.6 ; about 110 nA in range A, 150 nA in range B
+XMPT K H Y VDD sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.6 ps=1.6 ; high Vt, opens only when H is well down
 
 * output
-XMOP SPIKE QB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.23 as=0.23 pd=2.2 ps=2.2 ; doubled for a balanced edge
-XMON SPIKE QB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4 ; minimum
+XMOP SPIKE K VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.5 l=2 ad=0.15 as=0.15 pd=1.6 ps=1.6 ; long, limits the crossover current
+XMON SPIKE K VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.4 ps=1.4 ; long, also loads K for the timer
 
 * wire loads
 CWM MEM VSS 3f
-CWD DET VSS 0.5f
 CWP P VSS 0.5f
+CWG G VSS 2f
+CWK K VSS 1f
 CWB IBIAS VSS 3f
 CWS SPIKE VSS 5f
 .ends iaf
