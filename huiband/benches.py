@@ -17,12 +17,20 @@ from . import deck, logic_sim, measure, spice, trim, waves
 from .deck import CENTRE_HZ, PERIOD, ChannelRun, Segment
 
 ROOT = Path(__file__).resolve().parent.parent
+# The measurement runs start from ngspice's operating point with RST_N low, and RST_N is released
+# at RELEASE. Only the start-up bench ramps the supply: after a ramp the biquad's outputs stick
+# near 0.42 V with no signal gain (see the design failures), so a ramped start would measure a
+# channel that does not work. With RST_N low both comparators sit balanced, because TRI and TRIREF
+# are both precharged to MID, so ngspice's gmin and source stepping fail and its short transient
+# operating point takes over; in one range B mismatch sample that left MID 130 mV low, and the
+# drift check then fails that sample.
 RELEASE = 20e-6
-SETTLE = {"a": 1.5e-3, "b": 0.6e-3}
-PROBE_SETTLE = {"a": 1.0e-3, "b": 0.6e-3}
+SETTLE = {"a": 2.5e-3, "b": 0.6e-3}
+PROBE_SETTLE = {"a": 2.5e-3, "b": 0.6e-3}
 MEASURE_PERIODS = 2
 PROBE_CODES = 8
-PROBE_REACH = 6
+PROBE_REACH = 2
+PROBE_ROUNDS = 3
 SETTLED_WINDOW = 30e-3
 FIRST_WINDOW = 20e-3
 VALID_TOLERANCE = 0.2e-3
@@ -30,6 +38,7 @@ SUPPLY_RAMP = 100e-6
 STARTUP_RELEASE = 1e-3
 STARTUP_SPAN = {"a": 4e-3, "b": 3e-3}
 STARTUP_BAND = 2e-3
+CM_SPAN = 0.5e-3
 TRIREF_DRIFT = 1e-3
 POWER_PERIODS = {"a": 1, "b": 4}
 RUN_MARGIN = 2e-6
@@ -192,23 +201,33 @@ def probe_once(context, band, duty_mid, delay_mid, offset, name):
 def probe(context, band, offset=0.0, name=None):
     """Typical trim codes of this sample, found by arithmetic from zero-input probe runs.
 
-    The first run probes at mid codes. Because a step grows toward the ends of a DAC's range, a
-    solution more than a few codes from mid is probed again there and solved once more.
+    The first run probes at mid codes and solves with the steps it measured there. Because a DAC's
+    step varies with code, a solution more than PROBE_REACH codes from the codes probed is probed
+    again there and solved with the steps updated by the secant between the two probed points, up
+    to PROBE_ROUNDS runs in all.
     """
     name = name or f"probe_{band}"
     period = PERIOD[band]
     first = probe_once(context, band, trim.DUTY_MID, trim.DELAY_MID, offset, name)
     result = trim.solve_codes(first["mid"]["rise"], first["mid"]["fall"], first["steps"], period)
-    duty_code, delay_code = result.duty_code, result.delay_code
-    if abs(duty_code - trim.DUTY_MID) > PROBE_REACH or abs(delay_code - trim.DELAY_MID) > PROBE_REACH:
-        near = probe_once(context, band, duty_code, delay_code, offset, name + "_near")
-        refined = trim.solve_codes(near["mid"]["rise"], near["mid"]["fall"], near["steps"], period)
+    at_duty, at_delay = trim.DUTY_MID, trim.DELAY_MID
+    last, steps = first, first["steps"]
+    for round_number in range(2, PROBE_ROUNDS + 1):
+        if abs(result.duty_code - at_duty) <= PROBE_REACH and abs(result.delay_code - at_delay) <= PROBE_REACH:
+            break
+        moved = (result.duty_code - at_duty, result.delay_code - at_delay)
+        at_duty, at_delay = result.duty_code, result.delay_code
+        near = probe_once(context, band, at_duty, at_delay, offset, f"{name}_near{round_number}")
+        steps = trim.secant_steps(steps, moved[0], moved[1], near["mid"]["rise"] - last["mid"]["rise"],
+                                  near["mid"]["fall"] - last["mid"]["fall"])
+        refined = trim.solve_codes(near["mid"]["rise"], near["mid"]["fall"], steps, period)
         result = trim.TrimResult(
-            min(max(duty_code + refined.duty_code - trim.DUTY_MID, 0), trim.DUTY_MAX),
-            min(max(delay_code + refined.delay_code - trim.DELAY_MID, 0), trim.DELAY_MAX),
+            min(max(at_duty + refined.duty_code - trim.DUTY_MID, 0), trim.DUTY_MAX),
+            min(max(at_delay + refined.delay_code - trim.DELAY_MID, 0), trim.DELAY_MAX),
             refined.predicted_duty_pct,
             result.in_range and refined.in_range,
         )
+        last = near
     print(f"codes duty {result.duty_code} delay {result.delay_code}", flush=True)
     return {
         "codes": result,
@@ -396,19 +415,30 @@ def bench_power(context):
 
 
 def bench_startup(context):
-    """Supply and reference ramp with reset held, then release: time until TRIREF has settled."""
+    """Supply and reference ramp with reset held, then release: time until TRIREF has settled.
+
+    The biquad's output common mode is compared with OUTCM over the last CM_SPAN of the run, so a
+    biquad that powers up into a wrong state shows as a common-mode error.
+    """
     mid = trim.TrimResult(trim.DUTY_MID, trim.DELAY_MID, float("nan"), True)
+    outputs = ["v(xch.outp)", "v(xch.outn)", "v(xch.outcm)"]
 
     def settle(band):
         stop = STARTUP_RELEASE + STARTUP_SPAN[band]
         data = channel(
             context, context.header, context.vdd, band, [Segment(0.0, mid.duty_code, mid.delay_code)], stop,
-            f"startup_{band}", [TRIREF], release=STARTUP_RELEASE, supply_ramp=SUPPLY_RAMP,
+            f"startup_{band}", [TRIREF] + outputs, release=STARTUP_RELEASE, supply_ramp=SUPPLY_RAMP,
         ).data
-        return measure.settle_time(data["time"], data[TRIREF], STARTUP_RELEASE, STARTUP_BAND, 1e-3)
+        time = measure.settle_time(data["time"], data[TRIREF], STARTUP_RELEASE, STARTUP_BAND, 1e-3)
+        common = 0.5 * (data["v(xch.outp)"] + data["v(xch.outn)"])
+        start = stop - RUN_MARGIN - CM_SPAN
+        error = (measure.mean_over_periods(data["time"], common, start, CM_SPAN, 1)
+                 - measure.mean_over_periods(data["time"], data["v(xch.outcm)"], start, CM_SPAN, 1))
+        return time, error
 
-    for band, time in both_bands(settle).items():
+    for band, (time, error) in both_bands(settle).items():
         report(f"settle_{band}_ms", 1e3 * time)
+        report(f"filter_cm_err_{band}_mv", 1e3 * error)
 
 
 def bench_numerics(context):

@@ -40,20 +40,39 @@ class ChannelRun:
     triclk: list = field(default_factory=lambda: [(0.0, 0.0)])
 
 
-def channel_text(root, offset):
-    """The channel netlist, with a test offset in series with the comparator's INP if asked.
+RESET_LIFT = 0.1
+RESET_LIFT_FALL = 10e-6
 
-    The offset stands for the comparator's own input offset in the held-code runs, and is never
-    part of the product.
+
+def channel_text(root, offset, release):
+    """The channel netlist, with the bench's two stand-ins.
+
+    While RST_N is low, TRI and TRIREF are both precharged to MID, so both comparators sit exactly
+    balanced, ngspice's gmin and source stepping fail on them, and its short transient operating
+    point leaves slow nodes wherever it stops. A source lifts the comparators' TRI inputs by
+    RESET_LIFT until release and falls to zero over RESET_LIFT_FALL, well before the first crossing,
+    so both rest decided and the operating point converges. After that it is a short.
+
+    A test offset goes in series with the signal comparator's INP if asked; it stands for the
+    comparator's own input offset in the held-code runs. Neither is part of the product.
     """
     text = (Path(root) / "circuit" / "channel.spice").read_text()
-    if offset == 0.0:
-        return text
-    instance = "XCMP VDD VSS OUTP OUTN "
-    if text.count(instance) != 1:
-        raise ValueError("channel netlist has no single comparator instance to offset")
-    text = text.replace(instance, "XCMP VDD VSS OUTP_TEST OUTN ")
-    return text.replace(".ends channel", f"VTESTOFFSET OUTP_TEST OUTP {offset:.9g}\n.ends channel")
+    replacements = [
+        ("XCMP VDD VSS OUTP OUTN TRI TRIREF ", "XCMP VDD VSS OUTP OUTN TRI_BENCH TRIREF "),
+        ("XRECT VDD VSS OUTCM TRI TRIREF ", "XRECT VDD VSS OUTCM TRI_BENCH TRIREF "),
+    ]
+    if offset != 0.0:
+        replacements.append(("XCMP VDD VSS OUTP OUTN ", "XCMP VDD VSS OUTP_TEST OUTN "))
+    for old, new in replacements:
+        if text.count(old) != 1:
+            raise ValueError(f"channel netlist has no single instance line starting '{old.strip()}'")
+        text = text.replace(old, new)
+    lift = (f"VRESETLIFT TRI_BENCH TRI pwl(0 {RESET_LIFT:.9g} {release:.9g} {RESET_LIFT:.9g} "
+            f"{release + RESET_LIFT_FALL:.9g} 0)")
+    extra = [lift]
+    if offset != 0.0:
+        extra.append(f"VTESTOFFSET OUTP_TEST OUTP {offset:.9g}")
+    return text.replace(".ends channel", "\n".join(extra) + "\n.ends channel")
 
 
 def stepped(segments, value_of, edge):
@@ -69,14 +88,19 @@ def pwl(points):
     return "pwl(" + " ".join(f"{time:.9g} {value:.9g}" for time, value in points) + ")"
 
 
-MAX_STEP = {"a": 2e-6, "b": 1e-6}
+MAX_STEP = {"a": 1e-6, "b": 0.5e-6}
 
 
 def max_step(run):
     """The transient's largest step, unless the run sets one.
 
-    Every edge is an event that the solver resolves on its own, so the maximum step only has to
-    follow the triangle and the tone. Steps of a 250th of the period cost twice the timepoints.
+    The step is a 250th of the triangle period in range A and a 125th in range B. A longer step
+    costs more, not less: a step that lands across a comparator or spike edge fails to converge,
+    and each failure costs 100 Newton iterations before the step is cut. In runs of 2026-12-21 at
+    tt, range A at zero input took 14752 iterations at 1 us against 15989 at 2 us and 16756 at
+    0.5 us, and at 1 us its duty was 0.15 % of T closer to a run at reltol 1e-5; range B at full
+    scale took 133463 at 0.5 us against 157594 at 1 us and 129722 at 0.25 us, the last with 30 %
+    more timepoints.
     """
     return run.max_step or MAX_STEP[run.band]
 
@@ -103,7 +127,7 @@ def build(run):
 .include {run.header}
 .include {run.netlist}
 .include {root}/circuit/rectifier.spice
-{channel_text(root, run.offset)}
+{channel_text(root, run.offset, run.release)}
 .include {root}/bench/host.spice
 
 * supply, reference and range

@@ -43,7 +43,10 @@ def main():
     work = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "flow")).resolve()
     work.mkdir(parents=True, exist_ok=True)
     environment = dict(os.environ, HUIBAND_ROOT=str(ROOT), TMPDIR="/tmp")
-    flow_home = environment.get("FLOW_HOME", "/opt/orfs/flow")
+    flow_home = environment.get("FLOW_HOME")
+    if not flow_home:
+        print("FLOW_HOME is not set: it names the OpenROAD-flow-scripts flow folder", file=sys.stderr)
+        return 1
     cores = str(min(4, os.cpu_count() or 2))
     print(f"running the stock flow in {work}", flush=True)
     with open(work / "flow.log", "w") as log:

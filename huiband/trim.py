@@ -72,6 +72,24 @@ def solve_codes(error_rise, error_fall, steps, period):
     return TrimResult(duty_code, delay_code, residual, bool(in_range))
 
 
+def secant_steps(steps, duty_move, delay_move, change_rise, change_fall):
+    """Edge steps updated by the secant between two probed code pairs (Broyden's rank-one update).
+
+    The codes moved by duty_move and delay_move between the two probe runs, and the CMP-after-SQT
+    errors changed by change_rise and change_fall. Moving the codes by x moves the SQT edges by
+    J x, which lowers the errors by as much, so the updated J is the nearest one to the old that
+    satisfies J x = -change. Where a DAC's step varies with code, this follows the span actually
+    crossed rather than the step at either end.
+    """
+    move = np.array([duty_move, delay_move], dtype=float)
+    if not np.any(move):
+        raise MeasureError("a secant needs the codes to move")
+    old = np.array([[steps.duty_rise, steps.delay_rise], [steps.duty_fall, steps.delay_fall]])
+    target = -np.array([change_rise, change_fall], dtype=float)
+    new = old + np.outer(target - old @ move, move) / (move @ move)
+    return EdgeSteps(new[0, 0], new[1, 0], new[0, 1], new[1, 1])
+
+
 def offset_mv(width_error, triangle_pp, period):
     """Input-referred offset from the CMP-over-SQT width error: a width change of T is Vpp."""
     return 1e3 * width_error * triangle_pp / period

@@ -55,7 +55,7 @@ def test_solver_settings_reach_the_deck():
     run = deck.ChannelRun("h.spice", "c.spice", deck.Path(__file__).parent.parent, "a", 1.8, segments, 1e-3)
     text = deck.build(run)
     assert ".option method=gear reltol=0.001" in text
-    assert "tran 5e-07 0.001 0 2e-06" in text
+    assert "tran 5e-07 0.001 0 1e-06" in text
     assert "rusage all" in text
     fine = deck.ChannelRun("h.spice", "c.spice", deck.Path(__file__).parent.parent, "b", 1.8, segments, 1e-3,
                            reltol=1e-4, max_step=0.125e-6)
@@ -72,3 +72,18 @@ def test_supply_ramp_ramps_the_host_reference_too():
     assert "VDD vdd 0 pwl(0 0 0.0001 1.8)" in text
     assert ".param tramp=0.0001" in text
     assert "XREF vdd iref host_iref_ramp" in text
+
+
+def test_reset_lift_drives_both_comparators_and_ends_after_release():
+    text = deck.channel_text(deck.Path(__file__).parent.parent, 0.0, 20e-6)
+    assert "XCMP VDD VSS OUTP OUTN TRI_BENCH TRIREF " in text
+    assert "XRECT VDD VSS OUTCM TRI_BENCH TRIREF " in text
+    assert "VRESETLIFT TRI_BENCH TRI pwl(0 0.1 2e-05 0.1 3e-05 0)" in text
+    assert text.index("VRESETLIFT") < text.index(".ends channel")
+
+
+def test_test_offset_and_reset_lift_together():
+    text = deck.channel_text(deck.Path(__file__).parent.parent, 2e-3, 1e-3)
+    assert "XCMP VDD VSS OUTP_TEST OUTN TRI_BENCH TRIREF " in text
+    assert "VTESTOFFSET OUTP_TEST OUTP 0.002" in text
+    assert "VRESETLIFT TRI_BENCH TRI pwl(0 0.1 0.001 0.1 0.00101 0)" in text

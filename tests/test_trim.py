@@ -59,3 +59,31 @@ def test_offset_from_width_error():
     # a width error of 1 % of T on a 200 mV triangle is 2 mV
     assert trim.offset_mv(0.01 * PERIOD, 0.2, PERIOD) == pytest.approx(2.0)
     assert trim.offset_mv(-0.01 * PERIOD, 0.2, PERIOD) == pytest.approx(-2.0)
+
+
+def test_secant_steps_keep_a_linear_dacs_steps():
+    steps = trim.EdgeSteps(-1e-6, 1e-6, 2e-6, 2e-6)
+    # a linear DAC: moving by x lowers the errors by J x
+    rise_change = -(steps.duty_rise * 3 + steps.delay_rise * -2)
+    fall_change = -(steps.duty_fall * 3 + steps.delay_fall * -2)
+    updated = trim.secant_steps(steps, 3, -2, rise_change, fall_change)
+    for name in ("duty_rise", "duty_fall", "delay_rise", "delay_fall"):
+        assert getattr(updated, name) == pytest.approx(getattr(steps, name), rel=1e-12)
+
+
+def test_secant_steps_follow_the_span_crossed():
+    # the duty step measured at mid is twice the step over the span actually crossed
+    measured = trim.EdgeSteps(-2e-6, 2e-6, 2e-6, 2e-6)
+    crossed = trim.EdgeSteps(-1e-6, 1e-6, 2e-6, 2e-6)
+    rise_change = -(crossed.duty_rise * -10)
+    fall_change = -(crossed.duty_fall * -10)
+    updated = trim.secant_steps(measured, -10, 0, rise_change, fall_change)
+    assert updated.duty_rise == pytest.approx(-1e-6)
+    assert updated.duty_fall == pytest.approx(1e-6)
+    assert updated.delay_rise == pytest.approx(2e-6)
+    assert updated.delay_fall == pytest.approx(2e-6)
+
+
+def test_secant_steps_need_a_move():
+    with pytest.raises(MeasureError):
+        trim.secant_steps(trim.EdgeSteps(-1e-6, 1e-6, 2e-6, 2e-6), 0, 0, 1e-6, 1e-6)

@@ -3,14 +3,14 @@
 huiband is a one-channel, always-on audio band-energy extractor for the wake-up front end of a keyword-spotting chip, in SKY130 at 1.8 V. A bandpass biquad picks one band out of a differential audio input, and the band is rectified in the time domain: a continuous-time comparator slices it against a triangle wave, and one XOR gate, fed with a trimmed square wave, turns the resulting pulse train into a duty cycle proportional to the band's mean magnitude. An integrate-and-fire converter turns that duty into spikes, and two counters form a 20 ms band energy every 10 ms (100 S/s). The analog channel and the XOR are designed for 120 nW in range A.
 
 ```
- INP,INN --> biquad --OUTP,OUTN--> comparator --CMP--> xor2 --RECT--> iaf --SPIKE--> window counters --> COUNT[12:0], VALID
-                ^                    ^    ^             ^             ^
- IREF --> bias -+---- one leg each --+----+---- trim ---+-------------+
- RANGE -'                            |  TRI, TRIREF     | SQT
- CLK --> clock divider --TRICLK--> trim_duty --> trim_delay --> triangle      (replica chain, mid codes)
- RST_N -'             '--SQR-----> trim_duty --> trim_delay --> xor2          (DUTY[5:0], DELAY[4:0])
+ INP,INN --> biquad --OUTP,OUTN--> comparator ----------CMP--> xor2 --RECT--> iaf --SPIKE--> window counters --> COUNT[12:0], VALID
+               |  OUTCM                ^ TRI, TRIREF               ^ SQT
+               '--------------> comparator (square) <-- trim_duty (DUTY[5:0]), trim_delay (DELAY[4:0])
+ IREF --> bias --> one leg for each block
+ RANGE -'
+ CLK --> clock divider --TRICLK--> triangle (TRI, TRIREF), trim_delay
+ RST_N -'
 ```
-
 | Range | RANGE | Centre frequency | Triangle | Bias |
 |---|---|---|---|---|
 | A | 0 | 500 Hz | CLK/16 = 4 kHz | IREF/4 a leg |
@@ -96,11 +96,13 @@ Run the tests of the measurement code and the model:
 
 ## How the whole-channel benches work
 
-The whole-channel benches (`huiband/benches.py`) are command benches. Each one builds plain ngspice decks around `circuit/channel.spice`, with the corner's header and netlist from signoff, and prints its figures. The logic runs in Icarus in two passes around each ngspice run: the first makes TRICLK and SQR from CLK, RST_N and RANGE, which enter the channel through kit buffers, and the second counts the SPIKE edges that ngspice wrote. The logic has no other path from the analog side, so this is the same circuit as a co-simulation. ngspice's d_cosim was tried first, but it cannot abandon a rejected timestep, and on the whole channel it lost clock edges.
+The whole-channel benches (`huiband/benches.py`) are command benches in `signoff/huiband.toml`, and all of them run in CI. Each one builds plain ngspice decks around `circuit/channel.spice` with the corner's header and netlist from signoff, and prints its figures. Every run powers up: the supply and the host reference ramp from zero over 100 us with RST_N low, and RST_N is released at 0.5 ms. The logic runs in Icarus in two passes around each ngspice run: the first makes TRICLK from CLK, RST_N and RANGE, which enters the channel through a kit buffer, and the second counts the SPIKE edges that ngspice wrote. The benches also find the spikes in the waveform themselves, with hysteresis, and a run fails when the logic's window count differs from theirs. The logic has no other path from the analog side, so this is the same circuit as a co-simulation. ngspice's d_cosim was tried first, but on the whole channel it lost clock edges, because it cannot take back an event from a rejected timestep.
 
-Note that the power bench takes the mean supply current over one tone period (eight triangle periods) after the biquad has rung up for three of its 2Q/w0 time constants, rather than over a whole 20 ms window, because a full-scale millisecond of the channel costs about 1.5 CPU-minutes.
+The trim benches find the typical codes of each mismatch sample by arithmetic: a zero-input run at mid codes measures each CMP and SQT edge and the shift of one probe step of each code, and a solution more than two codes away is probed again there, with the steps corrected by the secant between the two probed points (at most three probe runs). The codes are then held at the sample's corner. Full scale is taken from the triangle measured at the same corner, and power at the trimmed codes.
 
-The benches that need a 30 or 60 ms whole-channel run (`step`, `contrast`, `channel_b`), the start-up bench, and the trim benches with ten mismatch samples at three corners (`trim_a`, `trim_b`, `offset_held`) are in `long/huiband_long.toml` and run under `make long`, outside CI. Their rows stand in `signoff/pending` until they run in CI.
+## Simulation cost
+
+SIMULATION_COST_PLACEHOLDER
 
 ## Layout of the project
 

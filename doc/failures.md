@@ -27,6 +27,7 @@ Each entry is a failure met while the design was built, with its cause and the f
 - With the triangle and both comparators running throughout, a filter run took 5.4 minutes. Five-period tones, no XOR on the comparators and the triangle held in reset during the silence brought it to 1.2 to 1.6 minutes.
 - With full scale first in the tone order, its ring biased the -20 dBFS tone. The tones now run small first, each starting a quarter period after the one before.
 - After a supply ramp the follower gates charge through the pseudo-resistors at about a pA, and the outputs sat near 0.42 V for over 40 ms. PMOS switches in the VB1 well now tie both gate lines to VB1 while RST_N is low, which puts a reset pin on the cell.
+- Open: in the whole channel the reset switches do not bring the biquad up after a supply ramp. VB1, the gate lines' reset level, comes from one bias unit and charges both lines' bootstrap capacitors through the switches, so in range A it was still 0.13 V 0.45 ms after the ramp. Released 0.5, 1.5 or 3 ms after the ramp, the outputs settled at 0.42 V with no signal gain; released at 6 ms, at 0.95 V, again with no gain (runs of the numerics bench's full-scale deck at tt, 2026-12-21). Switches from each output to OUTCM during reset, tried once, did not help: the core pulled OUTCM down to 0.33 V. The measurement benches therefore start from the operating point, and the start-up bench's rows `startup_filter_a` and `startup_filter_b` carry the failure.
 
 ## Triangle
 
@@ -45,13 +46,22 @@ Each entry is a failure met while the design was built, with its cause and the f
 
 ## Integrate-and-fire converter
 
-- Regular-Vt PMOS logic leaked about 240 pA a gate. The logic now uses high-Vt PMOS.
-- A threshold that followed Vth and temperature spread the full-scale count from 208 (ss_cold) to 476 (ff_hot), and range B read 13 % low. The threshold is now a kT/q level from a stack of bias units, with a cascoded detector, and the count spreads from 252 to 380.
-- The operating point settled in the middle of the one-shot ring and drew 8 uA. The reset is now forced while IN is low.
-- A reset that removed the detector's cause before it had committed left the membrane partly reset. A NOR latch set by FIRE now holds the reset, restored from a delayed copy of Q.
-- The full-strength feedback beat a partly-on reset and held Q near 0.7 V at 10 uA. The feedback is now current-limited from IBIAS. The same state still occurs at ss_cold in range B, once or twice a run.
-- IN's edges kicked the floating source of the IN switch and fired false spikes. The switch now sits on the drain side.
-- The bias node G moved 20 to 60 mV at each spike through the threshold device's gate. G now carries 200 fF of MIM.
+The first cut's converter (a NOR latch, a delayed copy of Q and a forced reset while IN was low) was replaced by a membrane that resets to VSS, a threshold device with its source on the membrane, a keeper cut while SPIKE is high, an early kick and a timed hold. Both sets of lessons are kept here.
+
+- Regular-Vt PMOS logic leaked about 240 pA a gate, and a low-Vt PMOS leaks 0.5 to 1.6 nA at ff_hot even at zero gate drive. Off paths use regular-Vt or high-Vt devices.
+- A threshold that followed Vth and temperature spread the full-scale count from 208 (ss_cold) to 476 (ff_hot), and range B read 13 % low. The threshold is now the point where a wide NMOS with its source on the membrane cuts off against a reference gate, about 130 mV, which follows kT/q like the leg.
+- The first cut's operating point settled in the middle of the one-shot ring and drew 8 uA, and a current-limited latch held Q near 0.7 V at 10 uA when a partly-on reset fought it. A latch whose current is limited can sit at a mid state when the solver steps across an event. The detector now has a keeper that is cut while SPIKE is high, so K and SPIKE have no resting state in between.
+- IN's edges kicked the floating source of the IN switch and fired false spikes, and the charge held on the switch's far node was lost at every falling IN edge. The switch sits on the drain side of a cascoded source.
+- A PMOS drain on the membrane or on the detector node leaks a few pA (gmin and GIDL from the well), against 43 pA of input at -20 dBFS, which bent the -20 dBFS ratio. Only NMOS junctions touch those nodes.
+- The bias node G moved 20 to 60 mV at each spike through the threshold device's gate. G carries 200 fF of MIM.
+- Low-Vt gate charge kicked IBIAS during the spike and moved the charging current. The nodes that couple to IBIAS swing only briefly.
+- At these currents a high-Vt mirror's ratio follows L, not W (W = 0.5 um, L = 8 um gives about one unit). Ratios are set by L or by unit count.
+- A reset timer that is a weak-inversion mirror of the leg scales four times between ranges, which does not fit 50 to 200 ns at every corner. The timer is a low-Vt device in strong inversion on the high-Vt diode's gate voltage, whose current grows about 1.4 times between ranges.
+- Reset widths and currents read at the channel's 2 us step were sampling artifacts. The iaf bench reads them from a run at a fine step.
+- A reset switch on the detector node P also discharged the hold, and the pulses fell to a few ns. It was taken out.
+- Open: range B gives 3.3 times range A's count rather than about 3.9 times, because the reference devices reach moderate inversion, so at ss_cold range B counts 901 against 960. At -20 dBFS in range B at ss_cold an IN edge that falls part-way through a charge loses about 7 % of a spike's charge (+0.99 dB). The fire level sits 30 to 35 mV above the DC threshold, drawn up by drain-induced barrier lowering as P rises.
+- Open: a 10 % smaller membrane capacitor (7.3 um to 6.9 um a side) did not raise the count (tt 312 to 314, ff_hot 410 to 406, ss_cold range B 901 to 843 in the iaf bench), so the charge a spike removes is not set by the membrane and its threshold alone. The cause has not been found, and the cell keeps 7.3 um.
+- A spike costs about 63 timepoints and 750 to 1030 Newton iterations at the channel's solver settings, five to seven times the cost the simulation budget allows. In the ngspice on this machine `NIiter` raises any iteration limit below 100 to 100, so each step that fails to converge across the firing edge costs 100 iterations before the step is cut, and a spike meets two to five of them. Neither tighter truncation control (trtol 3 and 1 raised the iterations 18 % and 40 %) nor looser tolerances (abstol 1e-11, vntol 1e-5, gmin 1e-11) helped in a range B channel run.
 
 ## Comparator
 
@@ -92,6 +102,10 @@ The first cut's ramp-and-detector trim cells were replaced by a second comparato
 ## Whole-channel benches
 
 - The command benches first ran their decks without ngspice's HSPICE compatibility mode, which the kit's models need, so those runs were invalid. Each run folder now gets its own start-up file.
+- With RST_N low at the operating point, TRI and TRIREF are both precharged to MID, so both comparators sit balanced, and ngspice's gmin and source stepping fail. Its short transient operating point then takes over, and in one range B mismatch sample it left MID 130 mV low, with every triangle current ten times its value; TRIREF was still moving 4 mV each 50 us a millisecond later. The benches check TRIREF's drift across every measurement and fail a sample that moves more than 1 mV.
+- At release TRIREF in range A is up to about 30 mV from its final value and settles with a time constant near 0.6 ms (a quarter-leg follower on 5.4 pF). With 1 ms of settling before the measure, half of ten samples failed the drift check; the range A settling is now 2.5 ms.
+- A maximum step of 2 us in range A cost more than 1 us, not less: a step that lands across a comparator or spike edge fails to converge and costs 100 Newton iterations (ngspice raises any lower limit to 100), and the 2 us runs moved the zero-input duty by 0.15 % of T against a run at reltol 1e-5. Range A now steps at most 1 us and range B 0.5 us.
+- Solved from the steps measured at mid codes, a sample whose solution lay 6 codes away ended at 1.9 % of duty after trim, because a DAC's step varies with code. A solution more than two codes away is now probed again there, and solved with the steps corrected by the secant between the two probed points.
 
 ## Logic
 
