@@ -125,9 +125,10 @@ XMNS OUTCM Z VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=20 ad=0.15 as=0.15 pd=1
 XCO OUTCM VSS sky130_fd_pr__cap_mim_m3_1 w=44 l=44 ; 3.9 pF holds each comparator kick under half a millivolt
 
 * power-up reset of the follower gates
-* The gate lines charge through the pseudo-resistors at about a pA, so after a supply ramp the outputs
-* sat near 0.42 V for over 40 ms. While RST_N is low both lines are tied to VB1. The switches sit in
-* the VB1 well, and once off their gates are about 0.5 V above VB1, so they leak nothing of note.
+* While RST_N is low both lines are tied to VB1. The switches sit in the VB1 well, and once off their
+* gates are about 0.5 V above VB1, so they leak nothing of note. This does not yet bring the filter up
+* after a supply ramp: VB1 cannot charge the bootstrap capacitors before release, and the follower
+* then starts cut off, with its outputs near 0.42 V and no gain for tens of ms.
 XMSGP G1P RST_N VB1 VB1 sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
 XMSGN G1N RST_N VB1 VB1 sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58 ; matched to XMSGP
 

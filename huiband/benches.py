@@ -25,8 +25,8 @@ ROOT = Path(__file__).resolve().parent.parent
 # operating point takes over; in one range B mismatch sample that left MID 130 mV low, and the
 # drift check then fails that sample.
 RELEASE = 20e-6
-SETTLE = {"a": 2.5e-3, "b": 0.6e-3}
-PROBE_SETTLE = {"a": 2.5e-3, "b": 0.6e-3}
+SETTLE = {"a": 2.5e-3, "b": 1.0e-3}
+PROBE_SETTLE = {"a": 2.5e-3, "b": 1.0e-3}
 MEASURE_PERIODS = 2
 PROBE_CODES = 8
 PROBE_REACH = 2

@@ -30,6 +30,22 @@ def test_unequal_edge_errors_in_both_orders():
     assert (late.duty_code, late.delay_code) == (trim.DUTY_MID - 5, trim.DELAY_MID + 2)
 
 
+def test_unequal_dac_steps_in_both_orders():
+    # the duty DAC moves the rising edge twice as far as the falling edge, then the other way round
+    rise_heavy = trim.EdgeSteps(-STEP, STEP / 2, DELAY, DELAY)
+    fall_heavy = trim.EdgeSteps(-STEP / 2, STEP, DELAY, DELAY)
+    error_rise, error_fall = -4 * STEP + DELAY, 2 * STEP + DELAY
+    first = trim.solve_codes(error_rise, error_fall, rise_heavy, PERIOD)
+    assert (first.duty_code, first.delay_code) == (trim.DUTY_MID + 4, trim.DELAY_MID + 1)
+    assert first.predicted_duty_pct == pytest.approx(0.0, abs=1e-9)
+    swapped = trim.solve_codes(-2 * STEP + DELAY, 4 * STEP + DELAY, fall_heavy, PERIOD)
+    assert (swapped.duty_code, swapped.delay_code) == (trim.DUTY_MID + 4, trim.DELAY_MID + 1)
+    # the steps of the other edge give another delay code (exact solution 4, -2.75)
+    crossed = trim.solve_codes(error_rise, error_fall, fall_heavy, PERIOD)
+    assert crossed.duty_code == trim.DUTY_MID + 4
+    assert crossed.delay_code in (trim.DELAY_MID - 3, trim.DELAY_MID - 2)
+
+
 def test_rounding_picks_the_smaller_residual():
     result = trim.solve_codes(0.3 * DELAY, 0.3 * DELAY, STEPS, PERIOD)
     assert result.delay_code == trim.DELAY_MID

@@ -26,8 +26,10 @@ Each entry is a failure met while the design was built, with its cause and the f
 - M2's drain headroom limits compression at ff_hot. Widening M2 or MC left 0.15 V and compression rose to 0.66 dB. A thick-oxide M2 gave the headroom but its threshold does not track the low-Vt MC, so fc spread to +17.5 %.
 - With the triangle and both comparators running throughout, a filter run took 5.4 minutes. Five-period tones, no XOR on the comparators and the triangle held in reset during the silence brought it to 1.2 to 1.6 minutes.
 - With full scale first in the tone order, its ring biased the -20 dBFS tone. The tones now run small first, each starting a quarter period after the one before.
-- After a supply ramp the follower gates charge through the pseudo-resistors at about a pA, and the outputs sat near 0.42 V for over 40 ms. PMOS switches in the VB1 well now tie both gate lines to VB1 while RST_N is low, which puts a reset pin on the cell.
+- After a supply ramp the follower gates charge through the pseudo-resistors at about a pA, and the outputs sat near 0.42 V for over 40 ms. PMOS switches in the VB1 well tie both gate lines to VB1 while RST_N is low, which puts a reset pin on the cell, but they did not cure it (see the open item below).
 - Open: in the whole channel the reset switches do not bring the biquad up after a supply ramp. VB1, the gate lines' reset level, comes from one bias unit and charges both lines' bootstrap capacitors through the switches, so in range A it was still 0.13 V 0.45 ms after the ramp. Released 0.5, 1.5 or 3 ms after the ramp, the outputs settled at 0.42 V with no signal gain; released at 6 ms, at 0.95 V, again with no gain (runs of the numerics bench's full-scale deck at tt, 2026-12-21). Switches from each output to OUTCM during reset, tried once, did not help: the core pulled OUTCM down to 0.33 V. The measurement benches therefore start from the operating point, and the start-up bench's rows `startup_filter_a` and `startup_filter_b` carry the failure.
+- A block-level start-up run (the filter with its bias, triangle and comparators, supply and reference ramped over 100 us, RST_N released at 1 ms, against a copy started from the operating point; tt, ss_cold and ff_hot, 2026-12-21) left the output common mode 266 to 451 mV below OUTCM with no gain at fc, except range B at ff_hot at +149 mV and 19 dB low. Its readings give the cause. IBIAS reaches its level only 0.5 to 1 ms after the ramp starts. VB1, one unit, cannot charge about 11 pF of bootstrap capacitance in that time, so the gate lines were stored only 13 mV above outputs near 0 V. After release the charge on each gate line is kept, and the follower then needs its output to move 28 times any error in the stored gate-source voltage (CB over CG plus one), so the follower cuts off and the tail device holds OUT near 0.42 V. The error relaxes only through the pseudo-resistors and CG, about 10 ms, and the pseudo-resistors' own gate bias VR takes about 40 ms to settle through XMRD's gate capacitance.
+- Four fixes were tried in that run and failed: a 16-unit boost into VB1 with a delayed release of the gate lines (outputs stuck at 0.42 V), the delayed release alone (the same), two staged ramps (the gate lines loaded VB1 again and the outputs overshot to 0.94 V), and wide replica devices tying the outputs to Y and D to VB1 (VB1 rose to 1.37 V). With ideal sources, precharging VB1, Y, Z, VR, D and OUT within 30 mV during reset and holding only the gate lines at VB1 for 0.4 ms after release left 10 mV of error at tt in range A, so a working reset needs replica-exact precharge levels of about 60 nA for 0.5 ms, and a staged release.
 
 ## Triangle
 
@@ -102,10 +104,12 @@ The first cut's ramp-and-detector trim cells were replaced by a second comparato
 ## Whole-channel benches
 
 - The command benches first ran their decks without ngspice's HSPICE compatibility mode, which the kit's models need, so those runs were invalid. Each run folder now gets its own start-up file.
-- With RST_N low at the operating point, TRI and TRIREF are both precharged to MID, so both comparators sit balanced, and ngspice's gmin and source stepping fail. Its short transient operating point then takes over, and in one range B mismatch sample it left MID 130 mV low, with every triangle current ten times its value; TRIREF was still moving 4 mV each 50 us a millisecond later. The benches check TRIREF's drift across every measurement and fail a sample that moves more than 1 mV.
+- With RST_N low at the operating point, TRI and TRIREF are both precharged to MID, so both comparators sit balanced, and ngspice's gmin and source stepping fail. Its short transient operating point then takes over, and in one range B mismatch sample it left MID 130 mV low, with every triangle current ten times its value; TRIREF was still moving 4 mV each 50 us a millisecond later. The benches check TRIREF's drift across every measurement and fail a sample that moves more than 1 mV. The whole-channel decks now lift both comparators' triangle inputs 100 mV above TRIREF through a bench source until release, and the operating point converges by gmin stepping.
 - At release TRIREF in range A is up to about 30 mV from its final value and settles with a time constant near 0.6 ms (a quarter-leg follower on 5.4 pF). With 1 ms of settling before the measure, half of ten samples failed the drift check; the range A settling is now 2.5 ms.
 - A maximum step of 2 us in range A cost more than 1 us, not less: a step that lands across a comparator or spike edge fails to converge and costs 100 Newton iterations (ngspice raises any lower limit to 100), and the 2 us runs moved the zero-input duty by 0.15 % of T against a run at reltol 1e-5. Range A now steps at most 1 us and range B 0.5 us.
 - Solved from the steps measured at mid codes, a sample whose solution lay 6 codes away ended at 1.9 % of duty after trim, because a DAC's step varies with code. A solution more than two codes away is now probed again there, and solved with the steps corrected by the secant between the two probed points.
+- In range B at ss_cold, 0.6 ms of settling left TRIREF moving 1.16 mV across one sample's held measurement (trim_b, sample 10, 2026-12-21). Range B now settles 1 ms before each measure.
+- Started from the operating point with a working filter, the numerics bench's zero-input duty moved 0.135 % of T between its two settings, against 0.1 % allowed (numerics bench at tt, 2026-12-21). Runs of its zero-input deck with one setting changed at a time put 0.11 % on reltol and 0.05 % on the maximum step, and TRIREF differed by 0.5 mV between reltol 1e-3 and 1e-4 from the first half millisecond on, while the filter's differential output agreed within 0.01 mV. The earlier 0.03 % agreement came from ramped runs whose filter had stuck, so it did not count. Not fixed.
 
 ## Logic
 
