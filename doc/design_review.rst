@@ -108,7 +108,9 @@ Review of the first cut
      - serious
      - The new trims are mirror currents with every node driven.
      - Rows ``numerics_duty`` and ``numerics_spikes`` compare the whole channel at reltol
-       1e-3 and at 1e-4 with the maximum step halved.
+       1e-3 and at 1e-4 with the maximum step halved. The spike count agrees, but the
+       zero-input duty still moves 0.135 % of T against 0.1 % (numerics bench at tt,
+       2026-12-21), through the comparators' edges, and the row is pending.
    * - The trim cells' step and base delay followed a PMOS threshold over the corners.
      - serious
      - The square comparator carries the signal comparator's delay, and only the difference is
@@ -204,11 +206,14 @@ Review of the reworked rectifier
      - The swinging device's gate is on TRIREF, which holds 5.4 pF, and the input pairs are
        1.4 um2, so a decision moves TRI-TRIREF by about 0.1 to 0.2 mV.
      - Rows ``kick_a`` and ``kick_b`` at every corner; rows ``step`` and ``model_match``.
+       Range B reads 0.21 mV at ff_hot (delay bench, 2026-12-21), and ``kick_b`` is pending.
    * - The longest whole-channel runs exceed 5 minutes at the first cut's cost.
      - moderate
      - Each input level runs on its own from release, and the first window serves where a
        conservative count is enough.
-     - The README records each whole-channel bench's CPU time.
+     - The README records each whole-channel bench's CPU time. The range B full-scale run
+       still takes about 15 CPU-minutes and the step's full-scale run about 7, and
+       ``signoff/pending`` carries the miss.
    * - Switching RANGE with RST_N high can leave TRI far from TRIREF.
      - moderate
      - The host holds RST_N low around every change of RANGE.
@@ -217,3 +222,10 @@ Review of the reworked rectifier
      - moderate
      - Budgeted, and still inside 3 %.
      - Rows ``duty_held_a`` and ``duty_held_b`` with ten samples.
+   * - After a supply ramp the biquad's bootstrap capacitors hold a wrong gate voltage at
+       release, so the followers start cut off, with no gain for tens of milliseconds.
+     - serious
+     - None yet. The gate lines' reset to VB1 is too weak, and four staged resets tried at
+       block level did not work. The measurement benches start from the operating point.
+     - Rows ``startup_filter_a`` and ``startup_filter_b`` (start-up bench, every corner),
+       pending.

@@ -1,6 +1,6 @@
 # huiband datasheet
 
-huiband extracts the energy of one audio band for an always-on keyword-spotting front end. It is a first cut on SKY130 schematics: every block is at transistor level, no layout is drawn yet, and the rows that are not met are listed in `signoff/pending`.
+huiband extracts the energy of one audio band for an always-on keyword-spotting front end. A bandpass biquad selects the band, a comparator slices it against a triangle wave, and an XOR gate rectifies the pulse train against a square wave from a second instance of the same comparator. An integrate-and-fire converter turns the XOR duty into spikes, and the logic counts them in 20 ms windows every 10 ms. Every block is at transistor level on SKY130 schematics. The core is not drawn yet, and the rows that are not met are listed in `signoff/pending`.
 
 ## Pins
 
@@ -11,7 +11,7 @@ huiband extracts the energy of one audio band for an always-on keyword-spotting 
 | IREF | input | PTAT reference current from the host, 5.0 nA at 27 C, sourced into the pin |
 | RANGE | input | 0 selects range A (500 Hz), 1 selects range B (2 kHz) |
 | CLK | input | 64.000 kHz host clock, rising edge used |
-| RST_N | input | Active low, held low by the host until supply and IREF are up |
+| RST_N | input | Active low; held low by the host until supply and IREF are up, and around every change of RANGE |
 | DUTY[5:0] | input | Square-wave width trim, mid code 32 |
 | DELAY[4:0] | input | Square-wave delay trim, mid code 16 |
 | COUNT[12:0] | output | Window count, saturating |
@@ -19,25 +19,59 @@ huiband extracts the energy of one audio band for an always-on keyword-spotting 
 
 ## Operation
 
-A full-scale tone is one whose differential peak at the comparator is half the triangle's peak-to-peak. The XOR duty is then 1/pi, and the window count is designed for 300 in range A and 1200 in range B. Counts are quoted in dB as 20 log10. The first window is valid 20 ms after RST_N is released.
+A full-scale tone is one whose differential peak at the comparator is half the triangle's peak-to-peak. The XOR duty is then 1/pi. Counts are quoted in dB as 20 log10. The first window is valid 20 ms after RST_N is released, and it still holds the biquad's ring-up, so a level reading should use the windows after it.
 
-The trim codes are found at the typical corner with zero input and held at every corner. The code arithmetic measures each CMP and SQT edge at mid codes and the edge shift of one probe code of each kind, then solves for the two codes.
+Change RANGE only while RST_N is low. Released with RANGE changed, the triangle starts far from its mean and the first windows read wrong.
 
-## Block figures
+## Trimming
 
-Schematic runs of `signoff sim` on 2026-12-20, no mismatch, at the corner named.
+The trim codes are found once per die at the typical condition with zero input, and held at every other condition. DUTY moves the square wave's two edges apart and DELAY moves both later. Run the channel at mid codes, measure each CMP edge against its SQT edge, then move one code of each kind and measure the edge shifts again. The two codes follow from the 2-by-2 system of the edge errors and the measured steps, rounded to the neighbour that leaves the smaller duty. If the solution lies more than two codes from mid, measure the steps again near it, because a DAC's step varies along its range (0.5 to 0.96 % of T a DUTY code and 0.25 to 0.39 % of T a DELAY code over ten mismatch samples at tt).
+
+## Known limitations
+
+- The biquad does not start after a supply ramp. Its followers start cut off with no gain, because the bootstrap capacitors hold a wrong gate voltage at release, and they recover only over tens of milliseconds. Every measurement below starts from the simulator's operating point, where the biquad is in its working state.
+- The comparators' edges depend on the solver's tolerance by up to 0.2 us, so the zero-input duty is known to about 0.14 % of T.
+
+## Whole-channel figures
+
+Schematic runs of `signoff sim` at the corner named, 2026-12-21. Codes were computed at tt for each run's own sample.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Biquad fc, range A / B (Hz) | 505 / 1921 | 438 / 1660 | 582 / 2223 |
-| Biquad Q, range A / B | 3.08 / 3.12 | 3.02 / 3.03 | 3.02 / 3.13 |
-| Biquad gain at fc (dB) | 26.3 | | |
-| Full-scale compression, range A (dB) | 0.21 | 0.09 | 0.45 |
-| Passband noise below full scale, range A (dB, from .noise) | 44.1 | 45.2 | 43.1 |
-| Triangle servo overshoot, range A (%) | 2.9 | 0.4 | 8.9 |
-| Comparator delay on the triangle slope, A / B (% of T) | 2.04 / 2.12 | 2.17 / 2.31 | 1.82 / 1.92 |
-| IAF full-scale count, range A / B | 304 / 1104 | 252 / 928 | 380 / 1408 |
-| DUTY step, range (% of T) | 0.84, -22.0 to +21.6 | | |
-| DELAY step, range (% of T) | 0.42, -5.8 to +5.6 | | |
+| Full-scale count, range A (window ending 20 ms) | 248 | 222 | 281 |
+| Zero-input count, range A | 0 | 0 | 0 |
+| Full scale over zero input, range A (dB) | 47.9 | 46.9 | 49.0 |
+| Step full scale to -20 dBFS, range A (dB, window ending 30 ms) | 20.67 (270 / 25) | | |
+| Full-scale count, range B (window ending 20 ms) | 889 | | |
+| Channel power at full scale, range A / B (nW) | 115.4 / 398.7 | | |
+| TRIREF settled within 2 mV after release, range A / B (ms) | 1.84 / 0.85 | 2.13 / 0.98 | 1.33 / 0.84 |
 
-The logic's timing comes from the stock OpenROAD flow on sky130hd with a 5 % derate: hold slack 0.63 ns at the slow corner and 0.16 ns at the fast corner, setup slack over 990 ns. OpenSTA reads 385 nW (range A) and 418 nW (range B) for the logic at full-scale spike rates, reported apart from the channel.
+## Offsets and trim
+
+Ten fixed-seed mismatch samples for each range, schematic, 2026-12-21.
+
+| Figure | Range A | Range B |
+|---|---|---|
+| Zero-input duty before trim, mean at tt (% of T) | 4.13 | 4.59 |
+| Input-referred offset before trim, sigma at tt (mV) | 8.56 | 8.49 |
+| Zero-input duty after trim at tt, worst sample (% of T) | 0.31 | 0.47 |
+| Offset after trim, sigma at tt (mV) | 0.47 | 0.48 |
+| Duty with the tt codes held at ss_cold, worst sample (% of T) | 0.83 | 1.53 |
+| Duty with the tt codes held at ff_hot, worst sample (% of T) | 0.87 | 1.00 |
+
+## Block figures
+
+Schematic runs of `signoff sim` on 2026-12-21, no mismatch, at the corner named.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Biquad fc, range A / B (Hz) | 477 / 1828 | 425 / 1617 | 533 / 2077 |
+| Biquad Q, range A / B | 3.09 / 3.18 | 3.05 / 3.03 | 3.04 / 3.12 |
+| Full-scale compression, range A / B (dB) | 0.09 / 0.08 | 0.08 / 0.08 | 0.26 / 0.13 |
+| Biquad current, range A / B (nA) | 10.3 / 40.9 | 9.4 / 36.9 | 11.8 / 46.8 |
+| Passband noise below full scale, range A / B (dB, estimated from .noise) | 42.6 / 42.3 | | |
+| Comparator delay on the triangle slope, range A / B (% of T) | 1.48 / 1.54 | 1.56 / 1.69 | 1.40 / 1.45 |
+| Cross-kick between the comparators, range A / B (mV) | 0.12 / 0.17 | 0.10 / 0.15 | 0.15 / 0.21 |
+| IAF full-scale count, range A / B | 312 / 1032 | 252 / 901 | 410 / 1382 |
+
+The logic's timing comes from the stock OpenROAD flow on sky130hd with a 5 % derate: hold slack 0.63 ns at the slow corner and 0.16 ns at the fast corner, setup slack over 990 ns. OpenSTA reads 385 nW (range A) and 418 nW (range B) for the logic at full-scale spike rates, reported apart from the channel (CI run of 2026-12-20).

@@ -109,7 +109,7 @@ The first cut's ramp-and-detector trim cells were replaced by a second comparato
 - A maximum step of 2 us in range A cost more than 1 us, not less: a step that lands across a comparator or spike edge fails to converge and costs 100 Newton iterations (ngspice raises any lower limit to 100), and the 2 us runs moved the zero-input duty by 0.15 % of T against a run at reltol 1e-5. Range A now steps at most 1 us and range B 0.5 us.
 - Solved from the steps measured at mid codes, a sample whose solution lay 6 codes away ended at 1.9 % of duty after trim, because a DAC's step varies with code. A solution more than two codes away is now probed again there, and solved with the steps corrected by the secant between the two probed points.
 - In range B at ss_cold, 0.6 ms of settling left TRIREF moving 1.16 mV across one sample's held measurement (trim_b, sample 10, 2026-12-21). Range B now settles 1 ms before each measure.
-- Started from the operating point with a working filter, the numerics bench's zero-input duty moved 0.135 % of T between its two settings, against 0.1 % allowed (numerics bench at tt, 2026-12-21). Runs of its zero-input deck with one setting changed at a time put 0.11 % on reltol and 0.05 % on the maximum step, and TRIREF differed by 0.5 mV between reltol 1e-3 and 1e-4 from the first half millisecond on, while the filter's differential output agreed within 0.01 mV. The earlier 0.03 % agreement came from ramped runs whose filter had stuck, so it did not count. Not fixed.
+- Started from the operating point with a working filter, the numerics bench's zero-input duty moved 0.135 % of T between its two settings, against 0.1 % allowed (numerics bench at tt, 2026-12-21). Runs of its zero-input deck with one setting changed at a time put 0.11 % on reltol and 0.05 % on the maximum step, and TRIREF differed by 0.5 mV between reltol 1e-3 and 1e-4 from the first half millisecond on, while the filter's differential output agreed within 0.01 mV. The edges themselves moved: the signal comparator's rising edge by 0.2 us and the square comparator's falling edge by 0.16 us, the others by under 0.05 us, so the comparators' internal nodes, which slew at a few nA, are where reltol 1e-3 loses accuracy. The earlier 0.03 % agreement came from ramped runs whose filter had stuck, so it did not count. Not fixed: a cure needs faster comparator nodes, which costs current, or a tighter tolerance, which costs simulation time.
 
 ## Logic
 
