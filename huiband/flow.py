@@ -53,7 +53,7 @@ def main():
         result = subprocess.run(
             ["make", "-f", f"{flow_home}/Makefile", f"DESIGN_CONFIG={ROOT}/flow/config.mk",
              f"WORK_HOME={work}", f"NUM_CORES={cores}"],
-            cwd=work, env=environment, stdout=log, stderr=subprocess.STDOUT, timeout=3600,
+            cwd=work, env=environment, stdout=log, stderr=subprocess.STDOUT,
         )
     if result.returncode != 0:
         print(f"the flow exited {result.returncode}; see {work / 'flow.log'}", file=sys.stderr)
@@ -62,7 +62,7 @@ def main():
     print("timing the routed netlist at the slow and fast corners", flush=True)
     sta = subprocess.run(
         ["sta", "-no_splash", "-exit", str(ROOT / "flow" / "sta.tcl")],
-        cwd=work, env=dict(environment, FLOW_RESULTS=str(results)), capture_output=True, text=True, timeout=600,
+        cwd=work, env=dict(environment, FLOW_RESULTS=str(results)), capture_output=True, text=True,
     )
     (work / "sta.log").write_text(sta.stdout + sta.stderr)
     try:

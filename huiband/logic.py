@@ -33,7 +33,7 @@ def main():
     subprocess.run(["iverilog", "-g2012", "-o", str(image), str(ROOT / BENCH)] + [str(ROOT / name) for name in SOURCES],
                    check=True)
     print("running the logic bench", flush=True)
-    result = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=600)
+    result = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True)
     (folder / "logic.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         print(f"vvp exited {result.returncode}", file=sys.stderr)

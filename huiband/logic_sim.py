@@ -115,7 +115,7 @@ def run(folder, band, release, stop, spike_times=()):
     )
     if compiled.returncode != 0:
         raise LogicError(f"iverilog failed: {compiled.stderr.strip()}")
-    result = subprocess.run(["vvp", "-n", image.name], cwd=folder, capture_output=True, text=True, timeout=600)
+    result = subprocess.run(["vvp", "-n", image.name], cwd=folder, capture_output=True, text=True)
     (folder / "logic_run.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or "done" not in result.stdout.split() or "ERROR" in result.stdout:
         raise LogicError(f"the logic run failed; see {folder / 'logic_run.log'}")

@@ -81,7 +81,7 @@ def run(deck_text, folder, name):
     deck.write_text(deck_text)
     print(f"running {deck}", flush=True)
     result = subprocess.run(
-        ["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=1800
+        ["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True
     )
     log.write_text(result.stdout + result.stderr)
     if result.returncode != 0:

@@ -36,8 +36,7 @@ def run_case(tmp_path, case, bench, replace=None):
     lines.append(".end\n")
     deck = tmp_path / "case.sp"
     deck.write_text("\n".join(lines))
-    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True,
-                            timeout=600)
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True)
     output = result.stdout + result.stderr
     figures = {}
     for line in output.splitlines():
