@@ -164,8 +164,9 @@ Review of the first cut
      - The triangle bench prints ``triref_err_a_mv`` and ``triref_err_b_mv``.
    * - Full-scale counts spread from 252 to 380 in range A.
      - moderate
-     - The converter's threshold follows kT/q like the leg. The spread is still 252 (ss_cold)
-       to 410 (ff_hot) in range A, and range B reads 901 at ss_cold (iaf bench, 2026-12-21).
+     - The converter's threshold follows kT/q like the leg. The spread is still 248 (ss_cold)
+       to 381 (ff_hot) in range A, and range B reads 832 at ss_cold (iaf bench, CI run of
+       2026-12-21).
      - Rows ``iaf_count_a``, ``iaf_count_b``, ``iaf_linear_a`` and ``iaf_linear_b``.
    * - The SPIKE read-back into Icarus lost every spike after two edges within 100 ns.
      - moderate

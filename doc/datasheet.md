@@ -34,7 +34,7 @@ The trim codes are found once per die at the typical condition with zero input, 
 
 ## Whole-channel figures
 
-Schematic runs of `signoff sim` at the corner named, 2026-12-21. Codes were computed at tt for each run's own sample.
+From the CI run of 2026-12-21 on commit ff322a4, schematic. Codes were computed at tt for each run's own sample.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -42,26 +42,26 @@ Schematic runs of `signoff sim` at the corner named, 2026-12-21. Codes were comp
 | Zero-input count, range A | 0 | 0 | 0 |
 | Full scale over zero input, range A (dB) | 47.9 | 46.9 | 49.0 |
 | Step full scale to -20 dBFS, range A (dB, window ending 30 ms) | 20.67 (270 / 25) | | |
-| Full-scale count, range B (window ending 20 ms) | 889 | | |
-| Channel power at full scale, range A / B (nW) | 115.4 / 398.7 | | |
-| TRIREF settled within 2 mV after release, range A / B (ms) | 1.84 / 0.85 | 2.13 / 0.98 | 1.33 / 0.84 |
+| Full-scale count, range B (window ending 20 ms) | 907 | | |
+| Channel power at full scale, range A / B (nW) | 115.4 / 397.4 | | |
+| TRIREF settled within 2 mV after release, range A / B (ms) | 1.63 / 0.85 | 2.13 / 0.98 | 1.33 / 0.84 |
 
 ## Offsets and trim
 
-Ten fixed-seed mismatch samples for each range, schematic, 2026-12-21.
+Ten fixed-seed mismatch samples for each range, schematic, from the same CI run.
 
 | Figure | Range A | Range B |
 |---|---|---|
-| Zero-input duty before trim, mean at tt (% of T) | 4.13 | 4.59 |
-| Input-referred offset before trim, sigma at tt (mV) | 8.56 | 8.49 |
-| Zero-input duty after trim at tt, worst sample (% of T) | 0.31 | 0.47 |
-| Offset after trim, sigma at tt (mV) | 0.47 | 0.48 |
+| Zero-input duty before trim, mean at tt (% of T) | 4.13 | 4.57 |
+| Input-referred offset before trim, sigma at tt (mV) | 8.56 | 8.63 |
+| Zero-input duty after trim at tt, worst sample (% of T) | 0.31 | 0.69 |
+| Offset after trim, sigma at tt (mV) | 0.47 | 0.68 |
 | Duty with the tt codes held at ss_cold, worst sample (% of T) | 0.83 | 1.53 |
 | Duty with the tt codes held at ff_hot, worst sample (% of T) | 0.87 | 1.00 |
 
 ## Block figures
 
-Schematic runs of `signoff sim` on 2026-12-21, no mismatch, at the corner named.
+From the same CI run, schematic, no mismatch, at the corner named. The biquad current and the comparator delays at tt and ff_hot come from block-level `signoff sim` runs of the filter and delay benches on 2026-12-21.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -69,9 +69,10 @@ Schematic runs of `signoff sim` on 2026-12-21, no mismatch, at the corner named.
 | Biquad Q, range A / B | 3.09 / 3.18 | 3.05 / 3.03 | 3.04 / 3.12 |
 | Full-scale compression, range A / B (dB) | 0.09 / 0.08 | 0.08 / 0.08 | 0.26 / 0.13 |
 | Biquad current, range A / B (nA) | 10.3 / 40.9 | 9.4 / 36.9 | 11.8 / 46.8 |
-| Passband noise below full scale, range A / B (dB, estimated from .noise) | 42.6 / 42.3 | | |
+| Passband noise below full scale, range A / B (dB, estimated from .noise) | 42.6 / 42.3 | 41.5 / 41.3 | 43.9 / 43.6 |
 | Comparator delay on the triangle slope, range A / B (% of T) | 1.48 / 1.54 | 1.56 / 1.69 | 1.40 / 1.45 |
 | Cross-kick between the comparators, range A / B (mV) | 0.12 / 0.17 | 0.10 / 0.15 | 0.15 / 0.21 |
-| IAF full-scale count, range A / B | 312 / 1032 | 252 / 901 | 410 / 1382 |
+| IAF full-scale count, range A / B | 298 / 950 | 248 / 832 | 381 / 1295 |
+| IAF full scale over -20 dBFS count, range A / B | 10.67 / 9.73 | 10.80 / 10.79 | 10.65 / 10.09 |
 
-The logic's timing comes from the stock OpenROAD flow on sky130hd with a 5 % derate: hold slack 0.63 ns at the slow corner and 0.16 ns at the fast corner, setup slack over 990 ns. OpenSTA reads 385 nW (range A) and 418 nW (range B) for the logic at full-scale spike rates, reported apart from the channel (CI run of 2026-12-20).
+The logic's timing comes from the stock OpenROAD flow on sky130hd with a 5 % derate: hold slack 0.62 ns at the slow corner and 0.15 ns at the fast corner, setup slack over 990 ns. OpenSTA reads 394 nW (range A) and 428 nW (range B) for the logic at full-scale spike rates, reported apart from the channel.
