@@ -61,7 +61,7 @@ The first cut's converter (a NOR latch, a delayed copy of Q and a forced reset w
 - A reset timer that is a weak-inversion mirror of the leg scales four times between ranges, which does not fit 50 to 200 ns at every corner. The timer is a low-Vt device in strong inversion on the high-Vt diode's gate voltage, whose current grows about 1.4 times between ranges.
 - Reset widths and currents read at the channel's 2 us step were sampling artifacts. The iaf bench reads them from a run at a fine step.
 - A reset switch on the detector node P also discharged the hold, and the pulses fell to a few ns. It was taken out.
-- Open: range B gives 3.2 to 3.4 times range A's count rather than about 3.9 times, because the reference devices reach moderate inversion, so range B counts 950 at tt and 832 at ss_cold against 960 (iaf bench, CI run of 2026-12-21). An IN edge that falls part-way through a charge loses part of a spike's charge, which matters most at -20 dBFS: the full-scale over -20 dBFS ratio reads 10.65 to 10.80 in range A at every corner and 10.79 in range B at ss_cold, against at most 10.35 (the same CI run). A tt run of the iaf bench's range A decks with P, PM and MEM saved shows why: PM is pulled to VSS while IN is low, and at each IN rising edge it shares charge with P, which sits 0.05 to 0.3 V above VSS, so each rising edge takes a fixed charge from the membrane. At -20 dBFS that is several per cent of the charge a window brings in, and at full scale a tenth of that. Holding PM near P's level while IN is low would remove most of it. The fire level sits 30 to 35 mV above the DC threshold, drawn up by drain-induced barrier lowering as P rises.
+- Open: range B gives 3.2 to 3.4 times range A's count rather than about 3.9 times, because the reference devices reach moderate inversion, so range B counts 950 at tt and 832 at ss_cold against 960 (iaf bench, CI run of 2026-12-21). An IN edge that falls part-way through a charge loses part of a spike's charge, which matters most at -20 dBFS: the full-scale over -20 dBFS ratio reads 10.65 to 10.80 in range A at every corner and 10.79 in range B at ss_cold, against at most 10.35 (the same CI run). A tt run of the iaf bench's range A decks with P, PM and MEM saved shows why: PM is pulled to VSS while IN is low, and at each IN rising edge it shares charge with P, which sits 0.05 to 0.3 V above VSS, so each rising edge takes a fixed charge from the membrane. At -20 dBFS that is several per cent of the charge a window brings in, and at full scale a tenth of that. Holding PM near P's level while IN is low would remove most of it. A first try put an lvt NMOS diode (3 um by 1 um) under the dump switch, so PM sat near 0.27 V while IN was low: the ratio came to 9.9 to 10.1 in range A at tt and the range B spike count agreed within one between solver settings, but the diode's level does not follow P over the corners, so at ss_cold range A overshot to 9.30 and its full-scale count fell to 239 (iaf bench at tt, ss_cold and ff_hot, 2026-12-21). The diode was taken out again. The fire level sits 30 to 35 mV above the DC threshold, drawn up by drain-induced barrier lowering as P rises.
 - Open: a 10 % smaller membrane capacitor (7.3 um to 6.9 um a side) did not raise the count (tt 312 to 314, ff_hot 410 to 406, ss_cold range B 901 to 843 in the iaf bench), so the charge a spike removes is not set by the membrane and its threshold alone. The cause has not been found, and the cell keeps 7.3 um.
 - A spike costs about 63 timepoints and 750 to 1030 Newton iterations at the channel's solver settings, five to seven times the cost the simulation budget allows. In the ngspice on this machine `NIiter` raises any iteration limit below 100 to 100, so each step that fails to converge across the firing edge costs 100 iterations before the step is cut, and a spike meets two to five of them. Neither tighter truncation control (trtol 3 and 1 raised the iterations 18 % and 40 %) nor looser tolerances (abstol 1e-11, vntol 1e-5, gmin 1e-11) helped in a range B channel run.
 
