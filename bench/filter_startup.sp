@@ -70,19 +70,21 @@ set failed = 0
 foreach rngv 0 1
 
   * set the range: RANGE high and the clock four times faster in range B
-  * The gain is read over the last whole tone periods before tend, 5 ms after release in range A and 2 ms in range B.
+  * The gain is read over the last whole tone periods before tend, 10 ms after release in range A and 3 ms in range B.
+  * The biquad holds its gate lines for up to 3.5 ms after release in range A, and a Q of 3 at 500 Hz
+  * then needs about 5 ms more to build the tone to within a decibel of the reference copy's.
   if $rngv = 1
     set rng = b
     alterparam period=62.5u
     alterparam rangev=1
     reset
     set tper = 62.5u
-    set tend = 3m
+    set tend = 4m
     set nper = 2
   else
     set rng = a
     set tper = 250u
-    set tend = 6m
+    set tend = 11m
     set nper = 1
   end
 
