@@ -26,10 +26,20 @@ Each entry is a failure met while the design was built, with its cause and the f
 - M2's drain headroom limits compression at ff_hot. Widening M2 or MC left 0.15 V and compression rose to 0.66 dB. A thick-oxide M2 gave the headroom but its threshold does not track the low-Vt MC, so fc spread to +17.5 %.
 - With the triangle and both comparators running throughout, a filter run took 5.4 minutes. Five-period tones, no XOR on the comparators and the triangle held in reset during the silence brought it to 1.2 to 1.6 minutes.
 - With full scale first in the tone order, its ring biased the -20 dBFS tone. The tones now run small first, each starting a quarter period after the one before.
-- After a supply ramp the follower gates charge through the pseudo-resistors at about a pA, and the outputs sat near 0.42 V for over 40 ms. PMOS switches in the VB1 well tie both gate lines to VB1 while RST_N is low, which puts a reset pin on the cell, but they did not cure it (see the open item below).
-- Open: in the whole channel the reset switches do not bring the biquad up after a supply ramp. VB1, the gate lines' reset level, comes from one bias unit and charges both lines' bootstrap capacitors through the switches, so in range A it was still 0.13 V 0.45 ms after the ramp. Released 0.5, 1.5 or 3 ms after the ramp, the outputs settled at 0.42 V with no signal gain; released at 6 ms, at 0.95 V, again with no gain (runs of the numerics bench's full-scale deck at tt, 2026-12-21). Switches from each output to OUTCM during reset, tried once, did not help: the core pulled OUTCM down to 0.33 V. The measurement benches therefore start from the operating point, and the start-up bench's rows `startup_filter_a` and `startup_filter_b` carry the failure.
-- A block-level start-up run (the filter with its bias, triangle and comparators, supply and reference ramped over 100 us, RST_N released at 1 ms, against a copy started from the operating point; tt, ss_cold and ff_hot, 2026-12-21) left the output common mode 266 to 451 mV below OUTCM with no gain at fc, except range B at ff_hot at +149 mV and 19 dB low. Its readings give the cause. IBIAS reaches its level only 0.5 to 1 ms after the ramp starts. VB1, one unit, cannot charge about 11 pF of bootstrap capacitance in that time, so the gate lines were stored only 13 mV above outputs near 0 V. After release the charge on each gate line is kept, and the follower then needs its output to move 28 times any error in the stored gate-source voltage (CB over CG plus one), so the follower cuts off and the tail device holds OUT near 0.42 V. The error relaxes only through the pseudo-resistors and CG, about 10 ms, and the pseudo-resistors' own gate bias VR takes about 40 ms to settle through XMRD's gate capacitance.
-- Four fixes were tried in that run and failed: a 16-unit boost into VB1 with a delayed release of the gate lines (outputs stuck at 0.42 V), the delayed release alone (the same), two staged ramps (the gate lines loaded VB1 again and the outputs overshot to 0.94 V), and wide replica devices tying the outputs to Y and D to VB1 (VB1 rose to 1.37 V). With ideal sources, precharging VB1, Y, Z, VR, D and OUT within 30 mV during reset and holding only the gate lines at VB1 for 0.4 ms after release left 10 mV of error at tt in range A, so a working reset needs replica-exact precharge levels of about 60 nA for 0.5 ms, and a staged release.
+- After a supply ramp the follower gates charge through the pseudo-resistors at about a pA, and the outputs sat near 0.42 V for over 40 ms. PMOS switches in the VB1 well tied both gate lines to VB1 while RST_N was low, which put a reset pin on the cell, but that did not cure it.
+- In the whole channel the reset switches did not bring the biquad up after a supply ramp. Released 0.5, 1.5 or 3 ms after the ramp, the outputs settled at 0.42 V with no signal gain, and released at 6 ms, at 0.95 V (numerics bench's full-scale deck at tt). Switches from each output to OUTCM during reset did not help, because the core pulled OUTCM down to 0.33 V.
+- A block start-up bench (the filter with its bias, triangle and comparators, supply and reference ramped over 100 us, RST_N released at 1 ms, against a copy started from the operating point) gave the cause. IBIAS arrives 0.5 to 1 ms after the ramp starts, and VB1, one unit, cannot charge about 11 pF of bootstrap capacitance in that time, so the gate lines were stored only 13 mV above outputs near 0 V. After release the follower needs its output to move 28 times any error in the stored gate-source voltage (CB over CG plus one), so it cuts off and the tail device holds OUT near 0.42 V. The error relaxes only through the pseudo-resistors, and VR took about 40 ms to settle through XMRD's gate capacitance.
+- Four staged resets failed before the one kept: a 16-unit boost into VB1 with a delayed release of the gate lines, the delayed release alone, two ramps, and wide replica devices tying the outputs to Y and D to VB1 (VB1 rose to 1.37 V).
+- A 16-unit replica on IBIAS held the bias node up for more than 1.5 ms. The strong copies use 4 units.
+- Shorter PMOS sources of the same W/L gave two to five times the unit current, so the copies' sources stay 20 um long.
+- PMOS switches with their well on VDD hardly conducted between 0.4 and 1 V. Their wells are on the source or on VB1, and the output ties are transmission gates.
+- With the outputs let go at release, VB1 again had to charge the bootstrap capacitors while the bias was still arriving. The hold now has two phases: the first ties the outputs, Y and Z to strong copies and pulls VR down, the second holds only the gate lines on the strong copy of VB1, so the follower loop sets each output at its own working current before the gate lines are let go.
+- Tying VB1 itself to the copy stepped VB1 and Z by a few mV on release and moved OUT by about -60 mV. Only the gate lines are tied.
+- A 4-unit pull-down on VR starved VB1 by 70 mV. XMRD is now 16 um by 2 um, and one Z unit pulls VR down.
+- Short NMOS switches left off against parked nodes leaked tens of pA at ff_hot, and the operating-point copy's outputs drifted -89 mV. The switches are 4 um long and the copies are parked at a rail.
+- Inverters whose pull-down ran on Z let the operating point settle at Z = 0. The detectors use plain NMOS pull-downs.
+- The block start-up bench then read 6 to 19 mV of common-mode error and -0.7 to +0.2 dB of gain against the operating-point copy at every corner, 10 ms after release in range A and 3 ms in range B (filter_startup at tt, ss_cold and ff_hot, 2026-12-21). Read 5 ms after release in range A the gain was still 5.6 dB low, because the gate lines are let go 2 to 3.5 ms after release and a Q of 3 at 500 Hz needs about 5 ms more to ring up.
+- Open: adding or removing start-up devices that are switched off moved Q by 1 to 3 % (filter_b at tt, 3.18 before and 3.08 after). The gate lines sit behind 10 to 30 pS of pseudo-resistor, close enough to the solver's gmin of 1 pS that conductances of off devices matter. The filter rows are still met.
 
 ## Triangle
 
