@@ -30,8 +30,8 @@ The trim codes are found once per die at the typical condition with zero input, 
 ## Known limitations
 
 - The comparators' edges depend on the solver's tolerance by up to 0.2 us, so the zero-input duty is known to about 0.14 % of T.
-- The spike converter's range B gain is about 20 % below four times range A's, so a full-scale range B window counts 832 to 1295 at the block over the corners, against 960 aimed at.
-- At the block, a -20 dBFS input counts 0.3 to 0.6 dB low against full scale, because each rising edge of the rectified signal takes a fixed charge from the membrane.
+- The spike converter's range B gain is about 20 % below four times range A's, so a full-scale range B window counts 832 to 1295 at the block over the corners, against 960 aimed at (iaf bench, CI run of 2026-12-21).
+- At the block, a -20 dBFS input counts up to 0.7 dB low against full scale (iaf bench, CI run of 2026-12-21), because each rising edge of the rectified signal takes a fixed charge from the membrane.
 - The supply-ramp start-up takes about 10 ms in range A before the filter's gain is within 1 dB of its final value.
 
 ## Whole-channel figures
