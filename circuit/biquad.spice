@@ -17,7 +17,7 @@ XMPV1 VB1 IBIAS PV1 VDD sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58
 XMPV2 PV1 IBIAS PV2 VDD sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; PMOS unit
 XMPV3 PV2 IBIAS PV3 VDD sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; PMOS unit
 XMPV4 PV3 IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; PMOS unit
-XMRD VR VR VB1 VB1 sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; wide at a quarter unit, holds the pseudo-resistors deep in subthreshold; short, so VR has a small capacitance
+XMRD VR VR VB1 VB1 sky130_fd_pr__pfet_01v8 w=160 l=20 ad=46.4 as=46.4 pd=320.58 ps=320.58 ; very wide at a quarter unit, holds the pseudo-resistors deep in subthreshold
 XMRS1 VR Z RS1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58 ; Z unit, four in series sink a quarter unit
 XMRS2 RS1 Z RS2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58 ; Z unit
 XMRS3 RS2 Z RS3 VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58 ; Z unit
@@ -124,89 +124,13 @@ XMNO VDD VB1 OUTCM OUTCM sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=
 XMNS OUTCM Z VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58 ; Z unit
 XCO OUTCM VSS sky130_fd_pr__cap_mim_m3_1 w=44 l=44 ; 3.9 pF holds each comparator kick under half a millivolt
 
-* start-up
-* After a supply ramp the outputs, the gate lines, D and VR are far from their levels, and the bias
-* takes up to about 1.5 ms (range A) to arrive. Each gate line stores G1 - OUT on CB, and after release
-* an error e in it moves OUT by about 28 e, so the gate lines must be let go only once the core has
-* set OUT itself at its own working current.
-* Phase 1 runs from RST_N low until the first timer ends (XO rises): OUT is tied to a strong copy of
-* OUTCM, Y and Z to a strong copy of the VB1 branch, and VR is pulled down.
-* Phase 2 runs until the second timer ends (X rises): only the gate lines stay on the strong copy of
-* VB1, so the follower loop sets OUT at its working current. Both timers run on Z units, so they wait
-* for the bias and are four times shorter in range B.
-* Once X is high, every helper sits at a rail with no current path, and its switches block.
-
-* first timer
-XMTP CT RST_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58 ; precharge, reset only
-XMTE CT RST_N TS1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
-XMTS1 TS1 Z TS2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58 ; Z unit, two in series discharge CT at half a unit
-XMTS2 TS2 Z VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58 ; Z unit
-XCT CT VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; 0.2 pF, phase 1 ends about 2 ms after the bias arrives in range A
-
-* first detector
-* XO rises once CT falls below an NMOS threshold. XMOF2 then empties CT, which makes the edge regenerative.
-XMOA XO CT VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
-XMOP XO IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58 ; quarter unit, limits the current of the slow edge
-XMOF2 CT XO VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
-XMIP XOB XO IP1 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
-XMIS IP1 IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58 ; quarter unit, no crowbar current while XO moves
-XMIN XOB XO VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
-
-* second timer
-XMUP CU XO VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58 ; precharge until XO rises
-XMUE CU XO US1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
-XMUS1 US1 Z US2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58 ; Z unit, two in series
-XMUS2 US2 Z VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58 ; Z unit
-XCU CU VSS sky130_fd_pr__cap_mim_m3_1 w=9 l=9 ; 0.16 pF, phase 2 about 0.8 ms in range A
-
-* second detector
-XMGA X CU VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
-XMGP X IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58 ; quarter unit
-XMGF CU X VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
-XMJP XB X JP1 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
-XMJS JP1 IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58 ; quarter unit
-XMJN XB X VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
-
-* strong copy of the VB1 branch
-* Four times the current in four times the devices puts VH within a few millivolts of VB1.
-* The sources must stay long: shorter devices of the same ratio gave two to five times the current.
-XMHS PH IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=20 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; PMOS unit, four
-XMHE VH X PH PH sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMHG VH VH YH YH sky130_fd_pr__nfet_01v8_lvt w=4 l=2 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; as XMNG, four
-XMHY YH YH ZH VSS sky130_fd_pr__nfet_01v8 w=2 l=4 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; as XMNY, four
-XMHZ ZH ZH VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=20 m=4 ad=0.15 as=0.15 pd=1.58 ps=1.58 ; Z unit, four
-XMHP VH X VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
-XMHPY YH X VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
-XMHPZ ZH X VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
-
-* phase 1 ties of Y and Z
-* Long, because once off they hold Y and Z against a parked copy, and a short device leaked tens of pA at ff_hot.
-XMHYT Y XOB YH VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.15 as=0.15 pd=1.58 ps=1.58
-XMHZT Z XOB ZH VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.15 as=0.15 pd=1.58 ps=1.58
-
-* strong copy of OUTCM
-XMOR OD XO VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
-XMOE OD XO VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMOF OD VH OH OH sky130_fd_pr__nfet_01v8_lvt w=2 l=2 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; as XMNO, four
-XMOS OH Z VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=20 m=4 ad=0.15 as=0.15 pd=1.58 ps=1.58 ; Z unit, four
-
-* phase 1 output ties
-* The NMOS halves are long for the same leakage reason as the Y and Z ties.
-XMOTP OUTP XO OH OUTP sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
-XMOTN OUTN XO OH OUTN sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
-XMONP OUTP XOB OH VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.15 as=0.15 pd=1.58 ps=1.58
-XMONN OUTN XOB OH VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.15 as=0.15 pd=1.58 ps=1.58
-
-* phase 1 pull-down of VR
-* VR follows VB1 up during the ramp and would take milliseconds to come down on its quarter unit.
-* One Z unit takes it about 60 mV under its level, and it comes back within phase 2.
-XMVS VR XOB VS1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.15 as=0.15 pd=1.58 ps=1.58
-XMVZ VS1 Z VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58 ; Z unit
-
-* gate line hold
-* The switches sit in the VB1 well. Once off, their gates are well above both sides, so they leak nothing of note.
-XMSGP G1P X VH VB1 sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
-XMSGN G1N X VH VB1 sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
+* power-up reset of the follower gates
+* While RST_N is low both lines are tied to VB1. The switches sit in the VB1 well, and once off their
+* gates are about 0.5 V above VB1, so they leak nothing of note. This does not yet bring the filter up
+* after a supply ramp: VB1 cannot charge the bootstrap capacitors before release, and the follower
+* then starts cut off, with its outputs near 0.42 V and no gain for tens of ms.
+XMSGP G1P RST_N VB1 VB1 sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XMSGN G1N RST_N VB1 VB1 sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58 ; matched to XMSGP
 
 * wire loads
 CWIB IBIAS VSS 10f
@@ -220,10 +144,4 @@ CWDN DN VSS 5f
 CWOP OUTP VSS 10f
 CWON OUTN VSS 10f
 CWOC OUTCM VSS 10f
-CWVH VH VSS 10f
-CWOH OH VSS 10f
-CWX X VSS 5f
-CWXO XO VSS 5f
-CWXB XB VSS 5f
-CWXOB XOB VSS 10f
 .ends biquad

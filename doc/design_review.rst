@@ -210,9 +210,8 @@ Review of the reworked rectifier
        Range B reads 0.21 mV at ff_hot (delay bench, 2026-12-21), and ``kick_b`` is pending.
    * - The longest whole-channel runs exceed 5 minutes at the first cut's cost.
      - moderate
-     - Each input level runs on its own from release, two at a time. The first window no longer
-       serves, because it holds the biquad's start-up phases, so every level run reads the window
-       that ends 30 ms after release.
+     - Each input level runs on its own from release, and the first window serves where a
+       conservative count is enough.
      - The README records each whole-channel bench's CPU time. The range B full-scale run
        still takes about 15 CPU-minutes and the step's full-scale run about 7, and
        ``signoff/pending`` carries the miss.
@@ -224,12 +223,10 @@ Review of the reworked rectifier
      - moderate
      - Budgeted, and still inside 3 %.
      - Rows ``duty_held_a`` and ``duty_held_b`` with ten samples.
-   * - After a supply ramp the biquad's bootstrap capacitors held a wrong gate voltage at
-       release, so the followers started cut off, with no gain for tens of milliseconds.
+   * - After a supply ramp the biquad's bootstrap capacitors hold a wrong gate voltage at
+       release, so the followers start cut off, with no gain for tens of milliseconds.
      - serious
-     - After release, two timers on the bias first tie the outputs, Y and Z to strong copies and
-       then hold only the gate lines on a strong copy of VB1, so the follower loop sets each
-       output at its own working current before the gate lines are let go.
-     - Rows ``startup_cm_a``, ``startup_cm_b``, ``startup_gain_a`` and ``startup_gain_b``
-       (block start-up bench) and ``startup_filter_a`` and ``startup_filter_b`` (whole
-       channel), every corner.
+     - None yet. The gate lines' reset to VB1 is too weak, and four staged resets tried at
+       block level did not work. The measurement benches start from the operating point.
+     - Rows ``startup_filter_a`` and ``startup_filter_b`` (start-up bench, every corner),
+       pending.

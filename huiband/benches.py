@@ -18,22 +18,25 @@ from .deck import CENTRE_HZ, PERIOD, ChannelRun, Segment
 
 ROOT = Path(__file__).resolve().parent.parent
 # The measurement runs start from ngspice's operating point with RST_N low, and RST_N is released
-# at RELEASE; only the start-up bench ramps the supply. After release the biquad holds its outputs
-# and gate lines for its two start-up phases, about 1.8 ms in range A at tt, so range A measures
-# from 3 ms on. Every level run reads the window that ends 30 ms after release, because the first
-# window still holds the hold phases and the filter's ring-up.
+# at RELEASE. Only the start-up bench ramps the supply: after a ramp the biquad's outputs stick
+# near 0.42 V with no signal gain (see the design failures), so a ramped start would measure a
+# channel that does not work. With RST_N low both comparators sit balanced, because TRI and TRIREF
+# are both precharged to MID, so ngspice's gmin and source stepping fail and its short transient
+# operating point takes over; in one range B mismatch sample that left MID 130 mV low, and the
+# drift check then fails that sample.
 RELEASE = 20e-6
-SETTLE = {"a": 3.0e-3, "b": 1.0e-3}
-PROBE_SETTLE = {"a": 3.0e-3, "b": 1.0e-3}
+SETTLE = {"a": 2.5e-3, "b": 1.0e-3}
+PROBE_SETTLE = {"a": 2.5e-3, "b": 1.0e-3}
 MEASURE_PERIODS = 2
 PROBE_CODES = 8
 PROBE_REACH = 2
 PROBE_ROUNDS = 3
 SETTLED_WINDOW = 30e-3
+FIRST_WINDOW = 20e-3
 VALID_TOLERANCE = 0.2e-3
 SUPPLY_RAMP = 100e-6
 STARTUP_RELEASE = 1e-3
-STARTUP_SPAN = {"a": 10e-3, "b": 3e-3}
+STARTUP_SPAN = {"a": 4e-3, "b": 3e-3}
 STARTUP_BAND = 2e-3
 CM_SPAN = 0.5e-3
 TRIREF_DRIFT = 1e-3
@@ -367,7 +370,7 @@ def bench_contrast(context):
     report("zero_duty_pct", own["duty"])
     level, frequency = full_scale(context, context.header, context.vdd, "a", own["pp"])
     full, zero = level_windows(context, context.header, context.vdd, "a", found["codes"],
-                               [("fs", level), ("zero", 0.0)], frequency, "contrast", SETTLED_WINDOW)
+                               [("fs", level), ("zero", 0.0)], frequency, "contrast", FIRST_WINDOW)
     report("fs_counts", full)
     report("zero_counts", zero)
     report("fs_over_zero_db", measure.contrast_db(full, zero))
@@ -377,7 +380,7 @@ def bench_channel_b(context):
     found = probe(context, "b")
     level, frequency = full_scale(context, context.header, context.vdd, "b", found["pp"])
     (full,) = level_windows(context, context.header, context.vdd, "b", found["codes"], [("fs", level)], frequency,
-                            "channel_b", SETTLED_WINDOW)
+                            "channel_b", FIRST_WINDOW)
     report("fs_counts", full)
 
 

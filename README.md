@@ -128,7 +128,7 @@ Run the tests of the measurement code and the model:
 
 ## How the whole-channel benches work
 
-The whole-channel benches (`huiband/benches.py`) are command benches in `signoff/huiband.toml`, and all of them run in CI. Each one builds plain ngspice decks around `circuit/channel.spice` with the corner's header and netlist from signoff, and prints its figures. A measurement run starts from ngspice's operating point with RST_N low and releases it 20 us later. With RST_N low, TRI and TRIREF are both precharged to MID, which leaves both comparators balanced and the operating point unsolvable, so the deck lifts TRI by 100 mV until release through a bench source in series with each comparator's triangle input, and takes the lift away over 10 us. The start-up bench alone ramps the supply and the host reference from zero over 100 us with RST_N low, and releases RST_N at 1 ms. After release the biquad holds its outputs and gate lines through two start-up phases (about 1.8 ms in range A and a quarter of that in range B at tt), so range A is measured from 3 ms after release and range B from 1 ms, and every run at a signal level reads the window that ends 30 ms after release, which starts after the filter has rung up. The logic runs in Icarus in two passes around each ngspice run: the first makes TRICLK from CLK, RST_N and RANGE, which enters the channel through a kit buffer, and the second counts the SPIKE edges that ngspice wrote. The benches also find the spikes in the waveform themselves, with hysteresis, and a run fails when the logic's window count differs from theirs. The logic has no other path from the analog side, so this is the same circuit as a co-simulation. ngspice's d_cosim was tried first, but on the whole channel it lost clock edges, because it cannot take back an event from a rejected timestep.
+The whole-channel benches (`huiband/benches.py`) are command benches in `signoff/huiband.toml`, and all of them run in CI. Each one builds plain ngspice decks around `circuit/channel.spice` with the corner's header and netlist from signoff, and prints its figures. A measurement run starts from ngspice's operating point with RST_N low and releases it 20 us later. With RST_N low, TRI and TRIREF are both precharged to MID, which leaves both comparators balanced and the operating point unsolvable, so the deck lifts TRI by 100 mV until release through a bench source in series with each comparator's triangle input, and takes the lift away over 10 us. The start-up bench alone ramps the supply and the host reference from zero over 100 us with RST_N low, and releases RST_N at 1 ms. The logic runs in Icarus in two passes around each ngspice run: the first makes TRICLK from CLK, RST_N and RANGE, which enters the channel through a kit buffer, and the second counts the SPIKE edges that ngspice wrote. The benches also find the spikes in the waveform themselves, with hysteresis, and a run fails when the logic's window count differs from theirs. The logic has no other path from the analog side, so this is the same circuit as a co-simulation. ngspice's d_cosim was tried first, but on the whole channel it lost clock edges, because it cannot take back an event from a rejected timestep.
 
 The trim benches find the typical codes of each mismatch sample by arithmetic: a zero-input run at mid codes measures each CMP and SQT edge and the shift of one probe step of each code, and a solution more than two codes away is probed again there, with the steps corrected by the secant between the two probed points (at most three probe runs). The codes are then held at the sample's corner. Full scale is taken from the triangle measured at the same corner, and power at the trimmed codes.
 

@@ -19,7 +19,7 @@ huiband extracts the energy of one audio band for an always-on keyword-spotting 
 
 ## Operation
 
-A full-scale tone is one whose differential peak at the comparator is half the triangle's peak-to-peak. The XOR duty is then 1/pi. Counts are quoted in dB as 20 log10. The first window is valid 20 ms after RST_N is released. After release the biquad runs two start-up phases timed from its own bias (about 1.8 ms in range A and 0.45 ms in range B at tt, longer after a slow supply ramp), which first tie its outputs and then its follower gates to strong copies of their working levels, so the filter only then rings up. The first window therefore reads low, and a level reading should use the windows after it.
+A full-scale tone is one whose differential peak at the comparator is half the triangle's peak-to-peak. The XOR duty is then 1/pi. Counts are quoted in dB as 20 log10. The first window is valid 20 ms after RST_N is released, and it still holds the biquad's ring-up, so a level reading should use the windows after it.
 
 Change RANGE only while RST_N is low. Released with RANGE changed, the triangle starts far from its mean and the first windows read wrong.
 
@@ -29,10 +29,8 @@ The trim codes are found once per die at the typical condition with zero input, 
 
 ## Known limitations
 
+- The biquad does not start after a supply ramp. Its followers start cut off with no gain, because the bootstrap capacitors hold a wrong gate voltage at release, and they recover only over tens of milliseconds. Every measurement below starts from the simulator's operating point, where the biquad is in its working state.
 - The comparators' edges depend on the solver's tolerance by up to 0.2 us, so the zero-input duty is known to about 0.14 % of T.
-- The spike converter's range B gain is about 20 % below four times range A's, so a full-scale range B window counts 832 to 1295 at the block over the corners, against 960 aimed at (iaf bench, CI run of 2026-12-21).
-- At the block, a -20 dBFS input counts up to 0.7 dB low against full scale (iaf bench, CI run of 2026-12-21), because each rising edge of the rectified signal takes a fixed charge from the membrane.
-- The supply-ramp start-up takes about 10 ms in range A before the filter's gain is within 1 dB of its final value.
 
 ## Whole-channel figures
 

@@ -30,16 +30,17 @@ Each entry is a failure met while the design was built, with its cause and the f
 - In the whole channel the reset switches did not bring the biquad up after a supply ramp. Released 0.5, 1.5 or 3 ms after the ramp, the outputs settled at 0.42 V with no signal gain, and released at 6 ms, at 0.95 V (numerics bench's full-scale deck at tt). Switches from each output to OUTCM during reset did not help, because the core pulled OUTCM down to 0.33 V.
 - A block start-up bench (the filter with its bias, triangle and comparators, supply and reference ramped over 100 us, RST_N released at 1 ms, against a copy started from the operating point) gave the cause. IBIAS arrives 0.5 to 1 ms after the ramp starts, and VB1, one unit, cannot charge about 11 pF of bootstrap capacitance in that time, so the gate lines were stored only 13 mV above outputs near 0 V. After release the follower needs its output to move 28 times any error in the stored gate-source voltage (CB over CG plus one), so it cuts off and the tail device holds OUT near 0.42 V. The error relaxes only through the pseudo-resistors, and VR took about 40 ms to settle through XMRD's gate capacitance.
 - Four staged resets failed before the one kept: a 16-unit boost into VB1 with a delayed release of the gate lines, the delayed release alone, two ramps, and wide replica devices tying the outputs to Y and D to VB1 (VB1 rose to 1.37 V).
-- A 16-unit replica on IBIAS held the bias node up for more than 1.5 ms. The strong copies use 4 units.
-- Shorter PMOS sources of the same W/L gave two to five times the unit current, so the copies' sources stay 20 um long.
-- PMOS switches with their well on VDD hardly conducted between 0.4 and 1 V. Their wells are on the source or on VB1, and the output ties are transmission gates.
-- With the outputs let go at release, VB1 again had to charge the bootstrap capacitors while the bias was still arriving. The hold now has two phases: the first ties the outputs, Y and Z to strong copies and pulls VR down, the second holds only the gate lines on the strong copy of VB1, so the follower loop sets each output at its own working current before the gate lines are let go.
-- Tying VB1 itself to the copy stepped VB1 and Z by a few mV on release and moved OUT by about -60 mV. Only the gate lines are tied.
-- A 4-unit pull-down on VR starved VB1 by 70 mV. XMRD is now 16 um by 2 um, and one Z unit pulls VR down.
-- Short NMOS switches left off against parked nodes leaked tens of pA at ff_hot, and the operating-point copy's outputs drifted -89 mV. The switches are 4 um long and the copies are parked at a rail.
-- Inverters whose pull-down ran on Z let the operating point settle at Z = 0. The detectors use plain NMOS pull-downs.
+- A 16-unit replica on IBIAS held the bias node up for more than 1.5 ms, so the strong copies used 4 units.
+- Shorter PMOS sources of the same W/L gave two to five times the unit current, so the copies' sources stayed 20 um long.
+- PMOS switches with their well on VDD hardly conducted between 0.4 and 1 V. Wells on the source or on VB1, and transmission gates for the output ties, cured it.
+- With the outputs let go at release, VB1 again had to charge the bootstrap capacitors while the bias was still arriving. The hold was split into two phases timed from the bias: the first tied the outputs, Y and Z to strong copies and pulled VR down, the second held only the gate lines on the strong copy of VB1, so the follower loop set each output at its own working current before the gate lines were let go.
+- Tying VB1 itself to the copy stepped VB1 and Z by a few mV on release and moved OUT by about -60 mV, so only the gate lines were tied.
+- A 4-unit pull-down on VR starved VB1 by 70 mV. A 16 um by 2 um XMRD and a one-unit pull-down served.
+- Short NMOS switches left off against parked nodes leaked tens of pA at ff_hot, and the operating-point copy's outputs drifted -89 mV. 4 um switches and copies parked at a rail cured it.
+- Inverters whose pull-down ran on Z let the operating point settle at Z = 0. Plain NMOS pull-downs cured it.
 - The block start-up bench then read 6 to 19 mV of common-mode error and -0.7 to +0.2 dB of gain against the operating-point copy at every corner, 10 ms after release in range A and 3 ms in range B (filter_startup at tt, ss_cold and ff_hot, 2026-12-21). Read 5 ms after release in range A the gain was still 5.6 dB low, because the gate lines are let go 2 to 3.5 ms after release and a Q of 3 at 500 Hz needs about 5 ms more to ring up.
-- Open: adding or removing start-up devices that are switched off moved Q by 1 to 3 % (filter_b at tt, 3.18 before and 3.08 after). The gate lines sit behind 10 to 30 pS of pseudo-resistor, close enough to the solver's gmin of 1 pS that conductances of off devices matter. The filter rows are still met.
+- Adding or removing start-up devices that were switched off moved Q by 1 to 3 % (filter_b at tt, 3.18 before and 3.08 after). The gate lines sit behind 10 to 30 pS of pseudo-resistor, close enough to the solver's gmin of 1 pS that the conductances of off devices matter.
+- Open: in the whole channel that start-up broke the trims. In the CI run of commit 245a24b (2026-12-21) the nominal channel worked (step 20.41 dB, main_a 253 to 301, main_b 930, the start-up rows met), but in five of ten range A mismatch samples at tt the CMP edges vanished or TRIREF moved 4 mV during the measure, and the others ended at 2 to 24 % of duty after trim; two range B samples lost their CMP edges. The likely cause is the same gain of 28: each gate-line switch injects its channel charge into its gate line when it opens, and a mismatch of that charge between the two sides becomes a differential output offset 28 times larger, which then drifts as the mismatched pseudo-resistors relax the lines toward VB1. The nominal run showed the common part, a 13 mV rise of the output common mode when the lines were let go. The start-up circuit was taken out again, and the rows `startup_filter_a` and `startup_filter_b` stay open. A release that lets the lines go slowly, or matched dummy switches, is the next thing to try.
 
 ## Triangle
 
