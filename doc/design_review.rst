@@ -226,7 +226,9 @@ Review of the reworked rectifier
    * - After a supply ramp the biquad's bootstrap capacitors hold a wrong gate voltage at
        release, so the followers start cut off, with no gain for tens of milliseconds.
      - serious
-     - None yet. The gate lines' reset to VB1 is too weak, and four staged resets tried at
-       block level did not work. The measurement benches start from the operating point.
+     - None yet. The gate lines' reset to VB1 is too weak. A two-phase hold after release
+       brought the filter up at every corner, at block level and in the nominal channel, but
+       broke the trims of mismatch samples and was taken out again. The measurement benches
+       start from the operating point.
      - Rows ``startup_filter_a`` and ``startup_filter_b`` (start-up bench, every corner),
        pending.
