@@ -20,10 +20,8 @@ ROOT = Path(__file__).resolve().parent.parent
 # The measurement runs start from ngspice's operating point with RST_N low, and RST_N is released
 # at RELEASE. Only the start-up bench ramps the supply: after a ramp the biquad's outputs stick
 # near 0.42 V with no signal gain (see the design failures), so a ramped start would measure a
-# channel that does not work. With RST_N low both comparators sit balanced, because TRI and TRIREF
-# are both precharged to MID, so ngspice's gmin and source stepping fail and its short transient
-# operating point takes over; in one range B mismatch sample that left MID 130 mV low, and the
-# drift check then fails that sample.
+# channel that does not work. The deck's reset lift keeps the comparators decided until release,
+# so the operating point converges; TRIREF's drift is still checked across every measurement.
 RELEASE = 20e-6
 SETTLE = {"a": 2.5e-3, "b": 1.0e-3}
 PROBE_SETTLE = {"a": 2.5e-3, "b": 1.0e-3}

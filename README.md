@@ -134,7 +134,7 @@ The trim benches find the typical codes of each mismatch sample by arithmetic: a
 
 ## Simulation cost
 
-The cost of a whole-channel run is read from ngspice's `rusage` after each transient, and every run prints its CPU-seconds for each simulated millisecond. The rates depend on the machine's load. On an otherwise idle machine (`signoff sim` runs at tt on 2026-12-21) range A costs 5 to 7 CPU-s a millisecond at zero input and 14.6 at full scale (the `step` bench), and range B 19 to 22 at zero input and 45.5 at full scale (the `channel_b` bench). Inside the CI run named above, with eight runs sharing the machine, the full-scale rates were 20.7 (range A) and 57.4 (range B). The plan's budgets of 4 and 8 CPU-s a millisecond are not met. Most of the cost is the spike converter, whose every spike takes about 63 timepoints and 750 to 1030 Newton iterations.
+The cost of a whole-channel run is read from ngspice's `rusage` after each transient, and every run prints its CPU-seconds for each simulated millisecond. The rates depend on the machine's load. On an otherwise idle machine (`signoff sim` runs at tt on 2026-12-21) range A costs 4.6 to 6.6 CPU-s a millisecond at zero input (the `contrast` bench's zero-input runs at the three corners) and 14.6 at full scale (the `step` bench), and range B 18.8 to 21.9 at zero input (the probe runs of the `channel_b` and `power` benches) and 45.5 at full scale (the `channel_b` bench). Inside the CI run named above, with eight runs sharing the machine, the full-scale rates were 20.7 (range A) and 57.4 (range B). The plan's budgets of 4 and 8 CPU-s a millisecond are not met. Most of the cost is the spike converter, whose every spike takes about 63 timepoints and 750 to 1030 Newton iterations.
 
 CPU time of each whole-channel bench in that CI run, summed over its corners and samples:
 
