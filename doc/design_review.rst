@@ -219,12 +219,17 @@ Review of the reworked rectifier
      - moderate
      - The host holds RST_N low around every change of RANGE.
      - The datasheet's pin table.
+   * - RANGE changed inside a 0.2 ms RST_N low pulse left the biquad without gain for up to
+       130 ms.
+     - moderate
+     - RST_N is held low for at least 5 ms around the change.
+     - The datasheet's pin table.
    * - A code's millivolts follow kT/q while a mismatch offset does not.
      - moderate
      - Budgeted, and still inside 3 %.
      - Rows ``duty_held_a`` and ``duty_held_b`` with ten samples.
    * - After a supply ramp the biquad's bootstrap capacitors hold a wrong gate voltage at
-       release, so the followers start cut off, with no gain for tens of milliseconds.
+       release, so the followers start cut off, and the biquad stays without gain.
      - serious
      - None yet. The gate lines' reset to VB1 is too weak. A two-phase hold after release
        brought the filter up at every corner, at block level and in the nominal channel, but

@@ -11,7 +11,7 @@ huiband extracts the energy of one audio band for an always-on keyword-spotting 
 | IREF | input | PTAT reference current from the host, 5.0 nA at 27 C, sourced into the pin |
 | RANGE | input | 0 selects range A (500 Hz), 1 selects range B (2 kHz) |
 | CLK | input | 64.000 kHz host clock, rising edge used |
-| RST_N | input | Active low; held low by the host until supply and IREF are up, and around every change of RANGE |
+| RST_N | input | Active low; held low by the host until supply and IREF are up, and for at least 5 ms around every change of RANGE |
 | DUTY[5:0] | input | Square-wave width trim, mid code 32 |
 | DELAY[4:0] | input | Square-wave delay trim, mid code 16 |
 | COUNT[12:0] | output | Window count, saturating |
@@ -21,7 +21,7 @@ huiband extracts the energy of one audio band for an always-on keyword-spotting 
 
 A full-scale tone is one whose differential peak at the comparator is half the triangle's peak-to-peak. The XOR duty is then 1/pi. Counts are quoted in dB as 20 log10. The first window is valid 20 ms after RST_N is released, and it still holds the biquad's ring-up, so a level reading should use the windows after it.
 
-Change RANGE only while RST_N is low. Released with RANGE changed, the triangle starts far from its mean and the first windows read wrong.
+Change RANGE only while RST_N is low, and hold it low for at least 5 ms. After a shorter pulse the biquad can stay without gain for several windows.
 
 ## Trimming
 
@@ -29,7 +29,7 @@ The trim codes are found once per die at the typical condition with zero input, 
 
 ## Known limitations
 
-- The biquad does not start after a supply ramp. Its followers start cut off with no gain, because the bootstrap capacitors hold a wrong gate voltage at release, and they recover only over tens of milliseconds. Every measurement below starts from the simulator's operating point, where the biquad is in its working state.
+- The biquad does not start after a supply ramp. Its followers start cut off, because the bootstrap capacitors hold a wrong gate voltage at release, and after a supply ramp the biquad stays without gain and does not recover by itself. Every measurement below starts from the simulator's operating point, where the biquad is in its working state.
 - The comparators' edges depend on the solver's tolerance by up to 0.2 us, so the zero-input duty is known to about 0.14 % of T.
 
 ## Whole-channel figures

@@ -41,6 +41,8 @@ Each entry is a failure met while the design was built, with its cause and the f
 - The block start-up bench then read 6 to 19 mV of common-mode error and -0.7 to +0.2 dB of gain against the operating-point copy at every corner, 10 ms after release in range A and 3 ms in range B (filter_startup at tt, ss_cold and ff_hot, 2026-12-21). Read 5 ms after release in range A the gain was still 5.6 dB low, because the gate lines are let go 2 to 3.5 ms after release and a Q of 3 at 500 Hz needs about 5 ms more to ring up.
 - Adding or removing start-up devices that were switched off moved Q by 1 to 3 % (filter_b at tt, 3.18 before and 3.08 after). The gate lines sit behind 10 to 30 pS of pseudo-resistor, close enough to the solver's gmin of 1 pS that the conductances of off devices matter.
 - Open: in the whole channel that start-up broke the trims. In the CI run of commit 245a24b (2026-12-21) the nominal channel worked (step 20.41 dB, main_a 253 to 301, main_b 930, the start-up rows met), but in five of ten range A mismatch samples at tt the CMP edges vanished or TRIREF moved 4 mV during the measure, and the others ended at 2 to 24 % of duty after trim; two range B samples lost their CMP edges. The likely cause is the same gain of 28: each gate-line switch injects its channel charge into its gate line when it opens, and a mismatch of that charge between the two sides becomes a differential output offset 28 times larger, which then drifts as the mismatched pseudo-resistors relax the lines toward VB1. The nominal run showed the common part, a 13 mV rise of the output common mode when the lines were let go. The start-up circuit was taken out again, and the rows `startup_filter_a` and `startup_filter_b` stay open. A release that lets the lines go slowly, or matched dummy switches, is the next thing to try.
+- A short reset does not bring the filter through a change of RANGE. Runs of the filter with its bias and both comparators, RANGE changed in the middle of a 0.2 ms RST_N low pulse and a tone at the new centre frequency, stayed without gain for 54 to 130 ms after release from A to B and for 6 to 20 ms from B to A (tt, ss_cold, ff_hot, ss at 1.98 V and 70 C, ff at 1.62 V and 0 C). With RST_N held low for 5 ms around the change, the filter worked at once after release in both directions at each of those corners. The datasheet now asks for at least 5 ms.
+- After a supply ramp of 10 us or 5 ms, with RST_N released 0.2 ms after it, the filter with its bias and both comparators had not recovered gain 150 ms after release in range A at any of eleven corners (the three sign-off corners, the supply and temperature crossings, crossed passives and skewed process), and its output common mode at tt moved by under 2 mV between 10 and 150 ms. The datasheet no longer says that it recovers.
 
 ## Triangle
 
