@@ -15,12 +15,17 @@ VHALF half 0 {vdd/2}
 XBIAS vdd 0 iref range vdd vdd vdd vdd vdd vdd iiaf bias
 
 * rectifier output through a kit buffer, low until start
-VIN inx 0 pulse(0 {vdd} {start} 2n 2n {duty*period-2n} {period})
+* The XOR gives two pulses a triangle period, one on each slope, so IN carries two.
+VIN inx 0 pulse(0 {vdd} {start} 2n 2n {duty*period/2-2n} {period/2})
 XBI inx 0 0 vdd vdd rect sky130_fd_sc_hd__buf_1
 
 * device under test
-* SPIKE drives the logic through an adc_bridge, which adds no load beyond the cell's own wire estimate.
 XIAF vddi 0 rect iiaf spike iaf
+
+* SPIKE load, the clock pins of the window logic's Gray counter
+XGRAY0 spike 0 vdd 0 0 vdd vdd gray0 sky130_fd_sc_hd__dfrtp_1
+XGRAY1 spike 0 vdd 0 0 vdd vdd gray1 sky130_fd_sc_hd__dfrtp_1
+XGRAY2 spike 0 vdd 0 0 vdd vdd gray2 sky130_fd_sc_hd__dfrtp_1
 
 * These are the channel's solver settings, so the cost read here is the cost the channel pays.
 .option method=gear reltol=1e-3

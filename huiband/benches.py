@@ -31,6 +31,9 @@ PROBE_REACH = 2
 PROBE_ROUNDS = 3
 SETTLED_WINDOW = 30e-3
 FIRST_WINDOW = 20e-3
+# The -20 dBFS count reads about 10 % high at reltol 1e-3, where the spike converter's small
+# charges per IN edge are integrated too coarsely, so the step levels run at 1e-4.
+STEP_RELTOL = 1e-4
 VALID_TOLERANCE = 0.2e-3
 SUPPLY_RAMP = 100e-6
 STARTUP_RELEASE = 1e-3
@@ -305,7 +308,7 @@ def full_scale(context, header, vdd, band, pp):
     return 0.5 * pp / gain, frequency
 
 
-def level_window(context, header, vdd, band, codes, level, frequency, name, window_end):
+def level_window(context, header, vdd, band, codes, level, frequency, name, window_end, reltol=1e-3):
     """One run at one input level from release, and the count of the window that ends at window_end.
 
     Each level runs on its own from release, so two levels can run side by side. The window that
@@ -315,19 +318,20 @@ def level_window(context, header, vdd, band, codes, level, frequency, name, wind
     """
     segments = [Segment(0.0, codes.duty_code, codes.delay_code, level)]
     stop = RELEASE + window_end + VALID_TOLERANCE
-    outcome = channel(context, header, vdd, band, segments, stop, name, ["v(rect)"], frequency, count=True)
+    outcome = channel(context, header, vdd, band, segments, stop, name, ["v(rect)"], frequency, count=True,
+                      reltol=reltol)
     for when, total in outcome.windows:
         print(f"{name}: window ending {1e3 * when:.3f} ms, {total} counts", flush=True)
     report(f"{name}_cpu_s_per_ms", outcome.cpu_seconds / (1e3 * outcome.simulated))
     return measure.window_ending_at(outcome.windows, RELEASE + window_end, VALID_TOLERANCE)
 
 
-def level_windows(context, header, vdd, band, codes, levels, frequency, name, window_end):
+def level_windows(context, header, vdd, band, codes, levels, frequency, name, window_end, reltol=1e-3):
     """Windows for several levels, one run each, two runs at a time."""
     with ThreadPoolExecutor(max_workers=2) as pool:
         futures = [
             pool.submit(level_window, context, header, vdd, band, codes, level, frequency, f"{name}_{label}",
-                        window_end)
+                        window_end, reltol)
             for label, level in levels
         ]
         return [future.result() for future in futures]
@@ -356,7 +360,8 @@ def bench_step(context):
     found = probe(context, "a")
     level, frequency = full_scale(context, context.header, context.vdd, "a", found["pp"])
     high, low = level_windows(context, context.header, context.vdd, "a", found["codes"],
-                              [("fs", level), ("m20", 0.1 * level)], frequency, "step", SETTLED_WINDOW)
+                              [("fs", level), ("m20", 0.1 * level)], frequency, "step", SETTLED_WINDOW,
+                              STEP_RELTOL)
     report("fs_counts", high)
     report("m20_counts", low)
     report("step_db", measure.ratio_db(high, low))

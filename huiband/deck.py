@@ -156,6 +156,11 @@ VTRICLK triclk 0 {pwl(run.triclk)}
 * channel
 XCH vdd 0 inp inn iref range rst_n triclk {duty_pins} {delay_pins} spike rect channel
 
+* SPIKE load, the clock pins of the window logic's Gray counter, cleared by the host's reset
+XGRAY0 spike 0 rst_n 0 0 vdd vdd gray0 sky130_fd_sc_hd__dfrtp_1
+XGRAY1 spike 0 rst_n 0 0 vdd vdd gray1 sky130_fd_sc_hd__dfrtp_1
+XGRAY2 spike 0 rst_n 0 0 vdd vdd gray2 sky130_fd_sc_hd__dfrtp_1
+
 * Gear integration keeps trapezoidal ringing off the comparator and spike edges.
 .option method=gear reltol={run.reltol:.9g}
 
