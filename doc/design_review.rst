@@ -237,3 +237,8 @@ Review of the reworked rectifier
        start from the operating point.
      - Rows ``startup_filter_a`` and ``startup_filter_b`` (start-up bench, every corner),
        pending.
+   * - Each IN rising edge took a fixed charge from the membrane, so the step read 21.7 dB at
+       tt.
+     - moderate
+     - A PMOS steering pair holds PM at one level.
+     - Row ``step`` at reltol 1e-4; rows ``iaf_linear_a`` and ``iaf_linear_b``.

@@ -31,8 +31,8 @@ PROBE_REACH = 2
 PROBE_ROUNDS = 3
 SETTLED_WINDOW = 30e-3
 FIRST_WINDOW = 20e-3
-# The -20 dBFS count reads about 10 % high at reltol 1e-3, where the spike converter's small
-# charges per IN edge are integrated too coarsely, so the step levels run at 1e-4.
+# The -20 dBFS window holds only about 25 counts, so both step levels run at reltol 1e-4, where
+# the spike converter's charge at each IN edge is integrated finely.
 STEP_RELTOL = 1e-4
 VALID_TOLERANCE = 0.2e-3
 SUPPLY_RAMP = 100e-6
@@ -101,6 +101,7 @@ def channel(context, header, vdd, band, segments, stop, name, saved, frequency=N
         release=release,
         saved=saved + (["v(spike)"] if count else []),
         supply_ramp=supply_ramp,
+        spike_load=count or any(segment.level != 0.0 for segment in segments) or "v(spike)" in saved,
         offset=offset,
         reltol=reltol,
         max_step=max_step,

@@ -37,6 +37,7 @@ class ChannelRun:
     reltol: float = 1e-3
     offset: float = 0.0
     supply_ramp: float = 0.0
+    spike_load: bool = True
     triclk: list = field(default_factory=lambda: [(0.0, 0.0)])
 
 
@@ -105,6 +106,33 @@ def max_step(run):
     return run.max_step or MAX_STEP[run.band]
 
 
+def spike_load(run, supply):
+    """The clock pins of the window logic's Gray counter on SPIKE, cleared by the host's reset.
+
+    The flops run from a supply of their own, so the channel's supply current leaves out the
+    logic, which is reported apart. A run that never fires leaves them out to save their cost.
+    """
+    if not run.spike_load:
+        return ""
+    flops = "\n".join(f"XGRAY{bit} spike 0 rst_n 0 0 vlogic vlogic gray{bit} sky130_fd_sc_hd__dfrtp_1"
+                      for bit in range(3))
+    return f"* SPIKE load\nVLOGIC vlogic 0 {supply}\n{flops}\n"
+
+
+def idle_start(run):
+    """Hold the spike converter's logic nodes at their idle levels for the operating point.
+
+    Left free, the search for the operating point failed its gmin stepping, and the source
+    stepping that took over returned a point from which TRIREF and the biquad's pseudo-resistor
+    chains drifted by millivolts. These nodes sit at their rails at idle, so holding them there
+    changes no other node. A run that ramps the supply starts from zero and needs none.
+    """
+    if run.supply_ramp != 0:
+        return ""
+    return (f"* spike converter idle for the operating point\n"
+            f".ic v(xch.xiaf.k)={run.vdd:.9g} v(xch.xiaf.kb)=0 v(xch.xiaf.sb)={run.vdd:.9g} v(spike)=0\n")
+
+
 def build(run):
     """Deck text for one whole-channel transient."""
     root = Path(run.root).resolve()
@@ -156,11 +184,8 @@ VTRICLK triclk 0 {pwl(run.triclk)}
 * channel
 XCH vdd 0 inp inn iref range rst_n triclk {duty_pins} {delay_pins} spike rect channel
 
-* SPIKE load, the clock pins of the window logic's Gray counter, cleared by the host's reset
-XGRAY0 spike 0 rst_n 0 0 vdd vdd gray0 sky130_fd_sc_hd__dfrtp_1
-XGRAY1 spike 0 rst_n 0 0 vdd vdd gray1 sky130_fd_sc_hd__dfrtp_1
-XGRAY2 spike 0 rst_n 0 0 vdd vdd gray2 sky130_fd_sc_hd__dfrtp_1
-
+{spike_load(run, supply)}
+{idle_start(run)}
 * Gear integration keeps trapezoidal ringing off the comparator and spike edges.
 .option method=gear reltol={run.reltol:.9g}
 

@@ -10,6 +10,10 @@ FAILURE = re.compile(
     re.IGNORECASE | re.MULTILINE,
 )
 
+# Source stepping and the transient operating point leave slow nodes (TRIREF, the biquad's
+# pseudo-resistor chains) off their equilibrium, and they drift by millivolts through the run.
+OPERATING_POINT_FALLBACK = re.compile(r"^Note: (Source stepping completed|Transient op started)", re.MULTILINE)
+
 
 class SpiceError(RuntimeError):
     """An ngspice run failed or left no result."""
@@ -68,6 +72,13 @@ def transient_seconds(log_text):
     return seconds
 
 
+def check_operating_point(log_text):
+    """Refuse a run whose operating point did not come from gmin stepping or a direct solve."""
+    found = OPERATING_POINT_FALLBACK.search(log_text)
+    if found:
+        raise SpiceError(f"the operating point came from a fallback ('{found.group(1)}'), so the run starts off equilibrium")
+
+
 def run(deck_text, folder, name):
     """Run one deck in batch mode in its own folder and return the folder.
 
@@ -89,4 +100,8 @@ def run(deck_text, folder, name):
     found = FAILURE.search(log.read_text())
     if found:
         raise SpiceError(f"ngspice reported '{found.group(0)}' on {deck}; see {log}")
+    try:
+        check_operating_point(log.read_text())
+    except SpiceError as error:
+        raise SpiceError(f"{error} on {deck}; see {log}") from error
     return folder

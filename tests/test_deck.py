@@ -87,3 +87,32 @@ def test_test_offset_and_reset_lift_together():
     assert "XCMP VDD VSS OUTP_TEST OUTN TRI_BENCH TRIREF " in text
     assert "VTESTOFFSET OUTP_TEST OUTP 0.002" in text
     assert "VRESETLIFT TRI_BENCH TRI pwl(0 0.1 0.001 0.1 0.00101 0)" in text
+
+
+def test_spike_load_runs_from_its_own_supply():
+    segments = [deck.Segment(0.0, 32, 16, 0.05)]
+    run = deck.ChannelRun("h.spice", "c.spice", deck.Path(__file__).parent.parent, "a", 1.8, segments, 1e-3)
+    text = deck.build(run)
+    flops = [line for line in text.splitlines() if line.startswith("XGRAY")]
+    assert len(flops) == 3
+    assert all(line.split()[1] == "spike" and line.split()[3] == "rst_n" for line in flops)
+    assert all(line.split()[6:8] == ["vlogic", "vlogic"] for line in flops)
+    assert "VLOGIC vlogic 0 1.8" in text
+
+
+def test_spike_load_left_out_when_asked():
+    segments = [deck.Segment(0.0, 32, 16)]
+    run = deck.ChannelRun("h.spice", "c.spice", deck.Path(__file__).parent.parent, "a", 1.8, segments, 1e-3,
+                          spike_load=False)
+    text = deck.build(run)
+    assert "XGRAY" not in text
+    assert "VLOGIC" not in text
+
+
+def test_operating_point_starts_with_the_spike_converter_idle():
+    segments = [deck.Segment(0.0, 32, 16)]
+    run = deck.ChannelRun("h.spice", "c.spice", deck.Path(__file__).parent.parent, "a", 1.62, segments, 1e-3)
+    assert ".ic v(xch.xiaf.k)=1.62 v(xch.xiaf.kb)=0 v(xch.xiaf.sb)=1.62 v(spike)=0" in deck.build(run)
+    ramped = deck.ChannelRun("h.spice", "c.spice", deck.Path(__file__).parent.parent, "a", 1.62, segments, 1e-3,
+                             supply_ramp=100e-6)
+    assert ".ic " not in deck.build(ramped)

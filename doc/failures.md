@@ -61,20 +61,26 @@ Each entry is a failure met while the design was built, with its cause and the f
 
 ## Integrate-and-fire converter
 
-The first cut's converter (a NOR latch, a delayed copy of Q and a forced reset while IN was low) was replaced by a membrane that resets to VSS, a threshold device with its source on the membrane, a keeper cut while SPIKE is high, an early kick and a timed hold. Both sets of lessons are kept here.
+The first cut's converter (a NOR latch, a delayed copy of Q and a forced reset while IN was low) was replaced by a membrane that resets to VSS, a threshold device with its source on the membrane, a keeper cut as the output rises, an early kick and a timed hold. Both sets of lessons are kept here.
 
 - Regular-Vt PMOS logic leaked about 240 pA a gate, and a low-Vt PMOS leaks 0.5 to 1.6 nA at ff_hot even at zero gate drive. Off paths use regular-Vt or high-Vt devices.
 - A threshold that followed Vth and temperature spread the full-scale count from 208 (ss_cold) to 476 (ff_hot), and range B read 13 % low. The threshold is now the point where a wide NMOS with its source on the membrane cuts off against a reference gate, about 130 mV, which follows kT/q like the leg.
 - The first cut's operating point settled in the middle of the one-shot ring and drew 8 uA, and a current-limited latch held Q near 0.7 V at 10 uA when a partly-on reset fought it. A latch whose current is limited can sit at a mid state when the solver steps across an event. The detector now has a keeper that is cut while SPIKE is high, so K and SPIKE have no resting state in between.
 - IN's edges kicked the floating source of the IN switch and fired false spikes, and the charge held on the switch's far node was lost at every falling IN edge. The switch sits on the drain side of a cascoded source.
-- A PMOS drain on the membrane or on the detector node leaks a few pA (gmin and GIDL from the well), against 43 pA of input at -20 dBFS, which bent the -20 dBFS ratio. Only NMOS junctions touch those nodes.
+- A PMOS drain on the membrane or on the detector node leaks a few pA (gmin and GIDL from the well), against 43 pA of input at -20 dBFS, which bent the -20 dBFS ratio. Only NMOS junctions touch the membrane, and the one PMOS drain on P, the steering switch, has its well on PM, a few hundred mV above P.
 - The bias node G moved 20 to 60 mV at each spike through the threshold device's gate. G carries 200 fF of MIM.
 - Low-Vt gate charge kicked IBIAS during the spike and moved the charging current. The nodes that couple to IBIAS swing only briefly.
 - At these currents a high-Vt mirror's ratio follows L, not W (W = 0.5 um, L = 8 um gives about one unit). Ratios are set by L or by unit count.
 - A reset timer that is a weak-inversion mirror of the leg scales four times between ranges, which does not fit 50 to 200 ns at every corner. The timer is a low-Vt device in strong inversion on the high-Vt diode's gate voltage, whose current grows about 1.4 times between ranges.
 - Reset widths and currents read at the channel's 2 us step were sampling artifacts. The iaf bench reads them from a run at a fine step.
 - A reset switch on the detector node P also discharged the hold, and the pulses fell to a few ns. It was taken out.
-- Open: range B gives 3.2 to 3.4 times range A's count rather than about 3.9 times, because the reference devices reach moderate inversion, so range B counts 950 at tt and 832 at ss_cold against 960 (iaf bench, CI run of 2026-12-21). An IN edge that falls part-way through a charge loses part of a spike's charge, which matters most at -20 dBFS: the full-scale over -20 dBFS ratio reads 10.65 to 10.80 in range A at every corner and 10.79 in range B at ss_cold, against at most 10.35 (the same CI run). A tt run of the iaf bench's range A decks with P, PM and MEM saved shows why: PM is pulled to VSS while IN is low, and at each IN rising edge it shares charge with P, which sits 0.05 to 0.3 V above VSS, so each rising edge takes a fixed charge from the membrane. At -20 dBFS that is several per cent of the charge a window brings in, and at full scale a tenth of that. Holding PM near P's level while IN is low would remove most of it. A first try put an lvt NMOS diode (3 um by 1 um) under the dump switch, so PM sat near 0.27 V while IN was low: the ratio came to 9.9 to 10.1 in range A at tt and the range B spike count agreed within one between solver settings, but the diode's level does not follow P over the corners, so at ss_cold range A overshot to 9.30 and its full-scale count fell to 239 (iaf bench at tt, ss_cold and ff_hot, 2026-12-21). The diode was taken out again. The fire level sits 30 to 35 mV above the DC threshold, drawn up by drain-induced barrier lowering as P rises.
+- Range B gives 3.2 to 3.4 times range A's count rather than about 3.9 times, because the reference devices reach moderate inversion, so range B counts 803 at ss_cold against 960 (iaf bench at ss_cold, 2026-12-21). This is open.
+- The charging current was steered by two NMOS switches, and PM was pulled to VSS while IN was low. At each IN rising edge PM shared charge with P, which sits 0.05 to 0.3 V above VSS, so each rising edge took a fixed charge from the membrane, about a fifth of what a -20 dBFS window brings in, because the rectifier gives two pulses a triangle period. With SPIKE loaded by the counter's flops and the step levels at reltol 1e-4, the step read 21.71 dB at tt (268 and 22 counts), and the iaf bench, driven at two pulses a period, read a full scale over -20 dBFS ratio of 11.63 at tt and 13.70 at ss_cold in range A (step and iaf benches, 2026-12-21). The counts read lower at reltol 1e-3 had hidden most of it. An lvt diode under the dump switch, tried before, held PM near 0.27 V but did not follow P over the corners (ratio 9.30 and full-scale count 239 at ss_cold). The switches are now a PMOS pair with a common source on PM. Whichever side is on carries the current in saturation, so PM stays one source-gate drop above VSS in both states and has no charge to share. With the pair alone the step read 20.46 dB at tt (274 and 26 counts, step bench, 2026-12-21).
+- With the pair alone, one SPIKE pulse of the iaf bench's fine-step range B run at ss_cold stopped at 1.1 V (iaf bench at ss_cold, 2026-12-21), and longer runs at ss_cold gave one such pulse in about fifty in both ranges, with the NMOS switches as well. A firing that starts late in an IN pulse loses its charging current and its kick when IN falls, K hangs part-way down, and SPIKE, taken straight from the long inverter on K, rose slowly enough to half reset MEM and start the timer. Three cures did not serve. A pull-down on K enabled by SPIKE and held off by H or by IN removed the short pulses but widened every pulse by 15 to 20 ns, to 224 ns at ss_cold in range A, because the extra devices deepen K. A NOR of IN and SPIKE that held the pair on P during a pulse acted too late, and a 0.5 or 1 fF capacitor from SPIKE to P did not regenerate. The reset, hold and kick switches and the logic now take SPIKE from two minimum inverters behind the long one, and the keeper is cut by the long inverter's output. In runs of 4 ms (range A) and 1.5 ms (range B) at four duties and the three corners no pulse stopped short, and the widths were 67 to 187 ns.
+- The buffered output costs some linearity at -20 dBFS in the bench, because a firing that stalls now falls back and finishes in the next pulse, and the charge it put on P over the threshold is lost at the reset. The ratio reads 11.05 at tt, 12.46 at ss_cold and 10.64 at ff_hot in range A (iaf bench, 2026-12-21), better than the NMOS switches' 11.63 and 13.70 but short of 10.35. With the rectifier's uneven pulses at -20 dBFS instead of the bench's even ones, a run of the cell alone read 0.55 dB of excess at tt and 1.18 dB at ss_cold.
+- The fire level sits 30 to 35 mV above the DC threshold, drawn up by drain-induced barrier lowering as P rises.
+- A narrower threshold device (12 um to 3 to 6 um), alone or with a longer reference, cut the charge a firing needs on P but moved the threshold, so the full-scale count rose to 330 to 650 at tt, and a smaller membrane capacitor with it did not bring a steady gain in linearity. Neither was kept.
+- With the buffered output the operating point's gmin stepping failed in some whole-channel decks, and the source stepping that took over gave a point from which TRIREF moved 6.75 mV across the measurement and the biquad's pseudo-resistor chains fell from 0.99 V to 0.45 V within half a millisecond, taking the filter's gain with them (numerics and step benches at tt, 2026-12-21). A nodeset of the converter's logic nodes made it worse. The decks now hold K, KB, SB and SPIKE at their idle levels with `.ic` for the operating point, after which the runs of the numerics and power benches at tt converged by gmin stepping, and a run whose operating point comes from source stepping or the transient fallback now fails.
 - Open: a 10 % smaller membrane capacitor (7.3 um to 6.9 um a side) did not raise the count (tt 312 to 314, ff_hot 410 to 406, ss_cold range B 901 to 843 in the iaf bench), so the charge a spike removes is not set by the membrane and its threshold alone. The cause has not been found, and the cell keeps 7.3 um.
 - A spike costs about 63 timepoints and 750 to 1030 Newton iterations at the channel's solver settings, five to seven times the cost the simulation budget allows. In the ngspice on this machine `NIiter` raises any iteration limit below 100 to 100, so each step that fails to converge across the firing edge costs 100 iterations before the step is cut, and a spike meets two to five of them. Neither tighter truncation control (trtol 3 and 1 raised the iterations 18 % and 40 %) nor looser tolerances (abstol 1e-11, vntol 1e-5, gmin 1e-11) helped in a range B channel run.
 
