@@ -128,8 +128,9 @@ Review of the first cut
      - serious
      - The spike converter was redesigned for simulation cost, the trim DACs draw a bit as one
        device, and the maximum step follows the triangle and the range. A spike still costs
-       about 63 timepoints and 750 to 1030 iterations (iaf bench, 2026-12-21), and the
-       simulation budgets stay unmet; ``signoff/pending`` carries the figures.
+       62 to 79 timepoints and about 1020 to 1160 iterations (iaf bench, CI run of commit
+       7ec0d60), and the simulation budgets stay unmet; ``signoff/pending`` carries the
+       figures.
      - The iaf bench prints timepoints and iterations a spike. Each whole-channel run prints
        its CPU-seconds a simulated millisecond, and the README records them.
    * - One spike in 58 held the spike converter's latch half-on at ss_cold in range B.
@@ -164,9 +165,9 @@ Review of the first cut
      - The triangle bench prints ``triref_err_a_mv`` and ``triref_err_b_mv``.
    * - Full-scale counts spread from 252 to 380 in range A.
      - moderate
-     - The converter's threshold follows kT/q like the leg. The spread is still 248 (ss_cold)
-       to 381 (ff_hot) in range A, and range B reads 832 at ss_cold (iaf bench, CI run of
-       2026-12-21).
+     - The converter's threshold follows kT/q like the leg. The spread is still 249 (ss_cold)
+       to 382 (ff_hot) in range A, and range B reads 803 at ss_cold (iaf bench, CI run of
+       commit 7ec0d60).
      - Rows ``iaf_count_a``, ``iaf_count_b``, ``iaf_linear_a`` and ``iaf_linear_b``.
    * - The SPIKE read-back into Icarus lost every spike after two edges within 100 ns.
      - moderate

@@ -80,9 +80,9 @@ The first cut's converter (a NOR latch, a delayed copy of Q and a forced reset w
 - The buffered output costs some linearity at -20 dBFS in the bench, because a firing that stalls now falls back and finishes in the next pulse, and the charge it put on P over the threshold is lost at the reset. The ratio reads 11.05 at tt, 12.46 at ss_cold and 10.64 at ff_hot in range A (iaf bench, 2026-12-21), better than the NMOS switches' 11.63 and 13.70 but short of 10.35. With the rectifier's uneven pulses at -20 dBFS instead of the bench's even ones, a run of the cell alone read 0.55 dB of excess at tt and 1.18 dB at ss_cold.
 - The fire level sits 30 to 35 mV above the DC threshold, drawn up by drain-induced barrier lowering as P rises.
 - A narrower threshold device (12 um to 3 to 6 um), alone or with a longer reference, cut the charge a firing needs on P but moved the threshold, so the full-scale count rose to 330 to 650 at tt, and a smaller membrane capacitor with it did not bring a steady gain in linearity. Neither was kept.
-- With the buffered output the operating point's gmin stepping failed in some whole-channel decks, and the source stepping that took over gave a point from which TRIREF moved 6.75 mV across the measurement and the biquad's pseudo-resistor chains fell from 0.99 V to 0.45 V within half a millisecond, taking the filter's gain with them (numerics and step benches at tt, 2026-12-21). A nodeset of the converter's logic nodes made it worse. The decks now hold K, KB, SB and SPIKE at their idle levels with `.ic` for the operating point, after which the runs of the numerics and power benches at tt converged by gmin stepping, and a run whose operating point comes from source stepping or the transient fallback now fails.
+- With the buffered output the operating point's gmin stepping failed in some whole-channel decks, and the source stepping that took over gave a point from which TRIREF moved 6.75 mV across the measurement and the biquad's pseudo-resistor chains fell from 0.99 V to 0.45 V within half a millisecond, taking the filter's gain with them (numerics and step benches at tt, 2026-12-21). A nodeset of the converter's logic nodes made it worse. The decks now hold K, KB, SB and SPIKE at their idle levels with `.ic` for the operating point, and a run whose operating point comes from source stepping or the transient fallback fails. Every whole-channel run of the CI run of commit 7ec0d60 converged by gmin stepping.
 - Open: a 10 % smaller membrane capacitor (7.3 um to 6.9 um a side) did not raise the count (tt 312 to 314, ff_hot 410 to 406, ss_cold range B 901 to 843 in the iaf bench), so the charge a spike removes is not set by the membrane and its threshold alone. The cause has not been found, and the cell keeps 7.3 um.
-- A spike costs about 63 timepoints and 750 to 1030 Newton iterations at the channel's solver settings, five to seven times the cost the simulation budget allows. In the ngspice on this machine `NIiter` raises any iteration limit below 100 to 100, so each step that fails to converge across the firing edge costs 100 iterations before the step is cut, and a spike meets two to five of them. Neither tighter truncation control (trtol 3 and 1 raised the iterations 18 % and 40 %) nor looser tolerances (abstol 1e-11, vntol 1e-5, gmin 1e-11) helped in a range B channel run.
+- A spike costs 62 to 79 timepoints and about 1020 to 1160 Newton iterations at the channel's solver settings (iaf bench, CI run of 2026-12-21 on commit 7ec0d60), several times the cost the simulation budget allows. In the ngspice on this machine `NIiter` raises any iteration limit below 100 to 100, so each step that fails to converge across the firing edge costs 100 iterations before the step is cut, and a spike meets two to five of them. Neither tighter truncation control (trtol 3 and 1 raised the iterations 18 % and 40 %) nor looser tolerances (abstol 1e-11, vntol 1e-5, gmin 1e-11) helped in a range B channel run.
 
 ## Comparator
 
