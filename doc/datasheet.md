@@ -31,7 +31,7 @@ The trim codes are found once per die at the typical condition with zero input, 
 
 - The biquad does not start after a supply ramp. Its followers start cut off, because the bootstrap capacitors hold a wrong gate voltage at release, and after a supply ramp the biquad stays without gain and does not recover by itself. Every measurement below starts from the simulator's operating point, where the biquad is in its working state.
 - The comparators' edges depend on the solver's tolerance by up to 0.2 us, so the zero-input duty is known to about 0.14 % of T.
-- The spike converter counts a little low at small levels. A firing that starts late in a short IN pulse finishes in the next one and loses the charge it put over its threshold, so against full scale a -20 dBFS tone counts about 0.5 dB low at tt and 1.2 dB low at ss_cold (the converter alone, fed with the rectifier's pulses for a tone at fc, 2026-12-21).
+- The spike converter counts low at small levels, most at the slow corner. A firing that starts late in a short IN pulse finishes in the next one and loses the charge it put over its threshold, so against full scale a -20 dBFS tone counts about 0.3 dB low at tt, 2.0 dB low at ss_cold and 0.1 dB low at ff_hot (the converter alone, fed with the rectifier's pulses for a tone at fc for 60 ms, 2026-12-21). The step from full scale to -20 dBFS therefore reads up to about 2 dB wide of 20 dB at the slow corner.
 
 ## Whole-channel figures
 

@@ -74,10 +74,10 @@ The first cut's converter (a NOR latch, a delayed copy of Q and a forced reset w
 - A reset timer that is a weak-inversion mirror of the leg scales four times between ranges, which does not fit 50 to 200 ns at every corner. The timer is a low-Vt device in strong inversion on the high-Vt diode's gate voltage, whose current grows about 1.4 times between ranges.
 - Reset widths and currents read at the channel's 2 us step were sampling artifacts. The iaf bench reads them from a run at a fine step.
 - A reset switch on the detector node P also discharged the hold, and the pulses fell to a few ns. It was taken out.
-- Range B gives 3.2 to 3.4 times range A's count rather than about 3.9 times, because the reference devices reach moderate inversion, so range B counts 803 at ss_cold against 960 (iaf bench at ss_cold, 2026-12-21). This is open.
+- Range B gives 3.2 to 3.5 times range A's count rather than about 3.9 times, because the reference devices reach moderate inversion, so range B counts 803 at ss_cold against 960 (iaf bench at ss_cold, 2026-12-21). This is open.
 - The charging current was steered by two NMOS switches, and PM was pulled to VSS while IN was low. At each IN rising edge PM shared charge with P, which sits 0.05 to 0.3 V above VSS, so each rising edge took a fixed charge from the membrane, about a fifth of what a -20 dBFS window brings in, because the rectifier gives two pulses a triangle period. With SPIKE loaded by the counter's flops and the step levels at reltol 1e-4, the step read 21.71 dB at tt (268 and 22 counts), and the iaf bench, driven at two pulses a period, read a full scale over -20 dBFS ratio of 11.63 at tt and 13.70 at ss_cold in range A (step and iaf benches, 2026-12-21). The counts read lower at reltol 1e-3 had hidden most of it. An lvt diode under the dump switch, tried before, held PM near 0.27 V but did not follow P over the corners (ratio 9.30 and full-scale count 239 at ss_cold). The switches are now a PMOS pair with a common source on PM. Whichever side is on carries the current in saturation, so PM stays one source-gate drop above VSS in both states and has no charge to share. With the pair alone the step read 20.46 dB at tt (274 and 26 counts, step bench, 2026-12-21).
-- With the pair alone, one SPIKE pulse of the iaf bench's fine-step range B run at ss_cold stopped at 1.1 V (iaf bench at ss_cold, 2026-12-21), and longer runs at ss_cold gave one such pulse in about fifty in both ranges, with the NMOS switches as well. A firing that starts late in an IN pulse loses its charging current and its kick when IN falls, K hangs part-way down, and SPIKE, taken straight from the long inverter on K, rose slowly enough to half reset MEM and start the timer. Three cures did not serve. A pull-down on K enabled by SPIKE and held off by H or by IN removed the short pulses but widened every pulse by 15 to 20 ns, to 224 ns at ss_cold in range A, because the extra devices deepen K. A NOR of IN and SPIKE that held the pair on P during a pulse acted too late, and a 0.5 or 1 fF capacitor from SPIKE to P did not regenerate. The reset, hold and kick switches and the logic now take SPIKE from two minimum inverters behind the long one, and the keeper is cut by the long inverter's output. In runs of 4 ms (range A) and 1.5 ms (range B) at four duties and the three corners no pulse stopped short, and the widths were 67 to 187 ns.
-- The buffered output costs some linearity at -20 dBFS in the bench, because a firing that stalls now falls back and finishes in the next pulse, and the charge it put on P over the threshold is lost at the reset. The ratio reads 11.05 at tt, 12.46 at ss_cold and 10.64 at ff_hot in range A (iaf bench, 2026-12-21), better than the NMOS switches' 11.63 and 13.70 but short of 10.35. With the rectifier's uneven pulses at -20 dBFS instead of the bench's even ones, a run of the cell alone read 0.55 dB of excess at tt and 1.18 dB at ss_cold.
+- With the pair alone, one SPIKE pulse of the iaf bench's fine-step range B run at ss_cold stopped at 1.1 V (iaf bench at ss_cold, 2026-12-21), and fine-step runs of 4 ms (range A) and 1.5 ms (range B) at ss_cold gave such pulses in both ranges (one in 51 at the full-scale duty in range B). A fine-step range B run of eight triangle periods gave one in 19 with the NMOS switches too. A firing that starts late in an IN pulse loses its charging current and its kick when IN falls, K hangs part-way down, and SPIKE, taken straight from the long inverter on K, rose slowly enough to half reset MEM and start the timer. Three cures did not serve. A pull-down on K enabled by SPIKE and held off by H or by IN removed the short pulses but widened every pulse by 15 to 20 ns, to 224 ns at ss_cold in range A, because the extra devices deepen K. A NOR of IN and SPIKE that held the pair on P during a pulse acted too late, and a 0.5 or 1 fF capacitor from SPIKE to P did not regenerate. The reset, hold and kick switches and the logic now take SPIKE from two minimum inverters behind the long one, and the keeper is cut by the long inverter's output. In the same fine-step runs at four duties and the three corners no pulse of the final cell stopped short, and the widths were 68 to 188 ns.
+- Open: the buffered output costs linearity at -20 dBFS, most at ss_cold, because a firing that stalls now falls back and finishes in the next pulse, and the charge it put on P over the threshold is lost at the reset. The iaf bench's ratio reads 11.05 at tt, 12.46 at ss_cold and 10.64 at ff_hot in range A (CI run of commit 7ec0d60), better than the NMOS switches' 11.63 and 13.70 but short of 10.35. Fed with the rectifier's uneven pulses for a tone at fc, 60 ms at -20 dBFS, the cell alone counts 0.31 dB low at tt, 2.03 dB at ss_cold and 0.14 dB at ff_hot against full scale, where the pair without the buffer counted 0.43 and 0.89 dB low and the NMOS switches 1.89 and 1.91 dB (runs of 2026-12-21). A lower switching threshold in the first buffer inverter did not win it back (1.85 to 1.96 dB at ss_cold) and widened the pulses to 201 ns. A cure has to let a stalled firing finish while IN is low without the slow edge that half resets MEM.
 - The fire level sits 30 to 35 mV above the DC threshold, drawn up by drain-induced barrier lowering as P rises.
 - A narrower threshold device (12 um to 3 to 6 um), alone or with a longer reference, cut the charge a firing needs on P but moved the threshold, so the full-scale count rose to 330 to 650 at tt, and a smaller membrane capacitor with it did not bring a steady gain in linearity. Neither was kept.
 - With the buffered output the operating point's gmin stepping failed in some whole-channel decks, and the source stepping that took over gave a point from which TRIREF moved 6.75 mV across the measurement and the biquad's pseudo-resistor chains fell from 0.99 V to 0.45 V within half a millisecond, taking the filter's gain with them (numerics and step benches at tt, 2026-12-21). A nodeset of the converter's logic nodes made it worse. The decks now hold K, KB, SB and SPIKE at their idle levels with `.ic` for the operating point, and a run whose operating point comes from source stepping or the transient fallback fails. Every whole-channel run of the CI run of commit 7ec0d60 converged by gmin stepping.
