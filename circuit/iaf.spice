@@ -55,19 +55,26 @@ XMF P SPIKE H VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.4 ps
 * reset timer
 * The lvt device runs in strong inversion on the high-Vt diode's gate voltage, so its
 * current grows only 1.4 times when the leg grows four times between ranges.
-XML Y IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=20 ad=0.15 as=0.15 pd=1.6 ps=1.6 ; about 110 nA in range A, 150 nA in range B
+XML Y IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=18 ad=0.15 as=0.15 pd=1.6 ps=1.6 ; a tenth shorter than at l = 20, which offsets the finger capacitors' load on KB in the reset width
 XMPT K H Y VDD sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.6 ps=1.6 ; high Vt, opens only when H is well down
 
 * output
 * A firing that starts late in an IN pulse can slow down when IN falls, with K part-way
 * down. The reset, hold and kick switches and the logic therefore take SPIKE from a buffer
 * behind KB, so they see either a whole pulse or none, never a slow edge that half resets MEM.
+* SPIKE closes the hold switch, and K then falls within a fraction of a nanosecond. Through the
+* long inverter's gate charge that fall pulls KB down by about 0.3 V, just after the buffer has
+* switched, so SPIKE would fall again for half a nanosecond and clock the counter twice. The
+* finger capacitors from SPIKE lift KB as SPIKE rises, ahead of that fall, and push it down as
+* SPIKE falls, so both edges of KB are regenerative.
 XMOP KB K VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.5 l=2 ad=0.15 as=0.15 pd=1.6 ps=1.6 ; long, limits the crossover current
 XMON KB K VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.4 ps=1.4 ; long, also loads K for the timer
 XMBP1 SB KB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.6 ps=1.6 ; minimum, KB moves fast once past the keeper
 XMBN1 SB KB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4 ; minimum
 XMBP2 SPIKE SB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.6 ps=1.6 ; minimum, drives the counter's three clock pins
 XMBN2 SPIKE SB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4 ; minimum
+XCF1 KB SPIKE VSS sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield ; 0.78 fF; one alone still let SB bounce 0.25 V at ff_hot
+XCF2 KB SPIKE VSS sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield ; second unit; with both, KB stays above 1.0 V once SPIKE is up, at every corner
 
 * wire loads
 CWM MEM VSS 3f

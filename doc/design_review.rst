@@ -243,3 +243,8 @@ Review of the reworked rectifier
      - moderate
      - A PMOS steering pair holds PM at one level.
      - Row ``step`` at reltol 1e-4; rows ``iaf_linear_a`` and ``iaf_linear_b``.
+   * - SPIKE rose twice for each firing at ff_hot: the hold switch's fast fall of K kicked KB
+       back under the buffer's threshold.
+     - serious
+     - Two finger capacitors from SPIKE to KB make both KB edges regenerative.
+     - Row ``iaf_edges`` (edges bench, every corner).

@@ -161,3 +161,45 @@ def test_filter_bench_fails_without_a_common_mode_step(tmp_path):
     assert "error: the common-mode step" in output
     assert figures["cm_overshoot_pct"] == 1000
     assert figures["cm_ring_db"] == 1000
+
+
+EDGE_PARAMS = ".param wmain=150n glitch=0 stuck=0"
+EDGE_FIRINGS = {1: 30, 2: 100, 3: 10, 4: 30, 5: 10}
+
+
+def edges_case(tmp_path, wmain="150n", glitch=0, stuck=0):
+    line = f".param wmain={wmain} glitch={glitch} stuck={stuck}"
+    return run_case(tmp_path, "edges_known.sp", "edges.sp", {EDGE_PARAMS: line})
+
+
+def test_edges_bench_counts_one_edge_a_firing(tmp_path):
+    figures, output = edges_case(tmp_path)
+    for run, firings in EDGE_FIRINGS.items():
+        assert figures[f"firings_{run}"] == firings, output
+        assert figures[f"edges_{run}"] == firings
+        assert figures[f"extra_edges_{run}"] == 0
+    assert figures["extra_edges"] == 0
+    assert figures["short_pulses"] == 0
+
+
+def test_edges_bench_counts_a_glitch_before_each_firing(tmp_path):
+    """The firings are only 25 ns wide here, just over the bench's 20 ns."""
+    figures, output = edges_case(tmp_path, wmain="25n", glitch=1)
+    assert figures["firings_2"] == 100, output
+    assert figures["edges_2"] == 200
+    assert figures["short_pulses_2"] == 100
+    assert figures["extra_edges_1"] == 0
+    assert figures["extra_edges"] == 100
+    assert figures["short_pulses"] == 100
+
+
+def test_edges_bench_fails_when_pulses_are_all_short(tmp_path):
+    figures, output = edges_case(tmp_path, wmain="15n")
+    assert "error: only 0 firings in run 1" in output
+    assert figures["extra_edges"] == 1000
+
+
+def test_edges_bench_fails_when_spike_sticks_high(tmp_path):
+    figures, output = edges_case(tmp_path, stuck=1)
+    assert "error: SPIKE still high at the end of run 1" in output
+    assert figures["extra_edges"] == 1000
