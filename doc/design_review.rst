@@ -108,9 +108,9 @@ Review of the first cut
      - serious
      - The new trims are mirror currents with every node driven.
      - Rows ``numerics_duty`` and ``numerics_spikes`` compare the whole channel at reltol
-       1e-3 and at 1e-4 with the maximum step halved. The spike count agrees, but the
-       zero-input duty still moves 0.135 % of T against 0.1 % (numerics bench at tt,
-       2026-12-21), through the comparators' edges, and the row is pending.
+       1e-3 and at 1e-4 with the maximum step halved. The spike count agrees, and the
+       zero-input duty moves 0.052 % of T against 0.1 % (numerics bench at tt, CI run of
+       commit 69c011f); it moved 0.135 % in the run before, through the comparators' edges.
    * - The trim cells' step and base delay followed a PMOS threshold over the corners.
      - serious
      - The square comparator carries the signal comparator's delay, and only the difference is

@@ -30,22 +30,22 @@ The trim codes are found once per die at the typical condition with zero input, 
 ## Known limitations
 
 - The biquad does not start after a supply ramp. Its followers start cut off, because the bootstrap capacitors hold a wrong gate voltage at release, and after a supply ramp the biquad stays without gain and does not recover by itself. Every measurement below starts from the simulator's operating point, where the biquad is in its working state.
-- The comparators' edges depend on the solver's tolerance by up to 0.2 us, so the zero-input duty is known to about 0.14 % of T.
-- The spike converter counts low at small levels, most at the slow corner. A firing that starts late in a short IN pulse finishes in the next one and loses the charge it put over its threshold, so against full scale a -20 dBFS tone counts about 0.3 dB low at tt, 2.0 dB low at ss_cold and 0.1 dB low at ff_hot (the converter alone, fed with the rectifier's pulses for a tone at fc for 60 ms, 2026-12-21). The step from full scale to -20 dBFS therefore reads up to about 2 dB wide of 20 dB at the slow corner.
+- The comparators' edges depend on the solver's tolerance by up to 0.2 us, so the zero-input duty is known to about 0.05 to 0.14 % of T (numerics bench at tt, CI runs of 2026-12-21 and 2026-12-22).
+- The spike converter counts low at small levels, most at the slow corner. A firing that starts late in a short IN pulse finishes in the next one and loses the charge it put over its threshold, so against full scale a -20 dBFS tone counts about 0.6 dB low at tt, 1.9 dB low at ss_cold and 0.4 dB low at ff_hot (the converter alone, fed from the XOR with a 477 Hz tone's decisions for 60 ms at reltol 1e-4, 2026-12-22). The step from full scale to -20 dBFS therefore reads up to about 2 dB wide of 20 dB at the slow corner.
 
 ## Whole-channel figures
 
-From the CI run of 2026-12-21 on commit 7ec0d60, schematic. Codes were computed at tt for each run's own sample.
+From the CI run of 2026-12-22 on commit 69c011f, schematic. Codes were computed at tt for each run's own sample.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Full-scale count, range A (window ending 20 ms) | 257 | 232 | 279 |
+| Full-scale count, range A (window ending 20 ms) | 265 | 234 | 284 |
 | Zero-input count, range A | 1 | 0 | 0 |
-| Full scale over zero input, range A (dB) | 48.2 | 47.3 | 48.9 |
-| Step full scale to -20 dBFS, range A (dB, window ending 30 ms, reltol 1e-4) | 20.44 (284 / 27) | | |
-| Full-scale count, range B (window ending 20 ms) | 1000 | | |
-| Channel power at full scale, range A / B (nW) | 116.6 / 399.0 | | |
-| TRIREF settled within 2 mV after release, range A / B (ms) | 1.63 / 0.85 | 2.13 / 0.98 | 1.33 / 0.84 |
+| Full scale over zero input, range A (dB) | 48.5 | 47.4 | 49.1 |
+| Step full scale to -20 dBFS, range A (dB, window ending 30 ms, reltol 1e-4) | 20.24 (288 / 28) | | |
+| Full-scale count, range B (window ending 20 ms) | 995 | | |
+| Channel power at full scale, range A / B (nW) | 116.4 / 398.7 | | |
+| TRIREF settled within 2 mV after release, range A / B (ms) | 1.63 / 0.85 | 2.13 / 0.98 | 1.11 / 0.84 |
 
 ## Offsets and trim
 
@@ -53,12 +53,12 @@ Ten fixed-seed mismatch samples for each range, schematic, from the same CI run.
 
 | Figure | Range A | Range B |
 |---|---|---|
-| Zero-input duty before trim, mean at tt (% of T) | 4.12 | 4.55 |
-| Input-referred offset before trim, sigma at tt (mV) | 8.46 | 8.55 |
-| Zero-input duty after trim at tt, worst sample (% of T) | 0.38 | 0.37 |
-| Offset after trim, sigma at tt (mV) | 0.47 | 0.51 |
-| Duty with the tt codes held at ss_cold, worst sample (% of T) | 0.81 | 1.52 |
-| Duty with the tt codes held at ff_hot, worst sample (% of T) | 0.86 | 0.69 |
+| Zero-input duty before trim, mean at tt (% of T) | 4.14 | 4.54 |
+| Input-referred offset before trim, sigma at tt (mV) | 8.57 | 8.56 |
+| Zero-input duty after trim at tt, worst sample (% of T) | 0.30 | 0.42 |
+| Offset after trim, sigma at tt (mV) | 0.47 | 0.50 |
+| Duty with the tt codes held at ss_cold, worst sample (% of T) | 0.86 | 1.50 |
+| Duty with the tt codes held at ff_hot, worst sample (% of T) | 0.86 | 0.63 |
 
 ## Block figures
 
@@ -73,7 +73,9 @@ From the same CI run, schematic, no mismatch, at the corner named. The biquad cu
 | Passband noise below full scale, range A / B (dB, estimated from .noise) | 42.6 / 42.3 | 41.5 / 41.3 | 43.9 / 43.6 |
 | Comparator delay on the triangle slope, range A / B (% of T) | 1.48 / 1.54 | 1.56 / 1.69 | 1.40 / 1.45 |
 | Cross-kick between the comparators, range A / B (mV) | 0.12 / 0.17 | 0.10 / 0.15 | 0.15 / 0.21 |
-| IAF full-scale count, range A / B | 307 / 1050 | 249 / 803 | 382 / 1327 |
-| IAF full scale over -20 dBFS count, IN at two even pulses a triangle period, range A / B | 11.05 / 11.77 | 12.46 / 12.53 | 10.64 / 10.34 |
+| IAF full-scale count, range A / B | 317 / 1040 | 252 / 803 | 387 / 1293 |
+| IAF full scale over -20 dBFS count, IN at two even pulses a triangle period, range A / B | 11.13 / 11.81 | 12.59 / 12.53 | 10.38 / 10.10 |
+| IAF SPIKE pulse width, both ranges, fine step (ns) | 67 to 149 | 78 to 175 | 75 to 140 |
+| IAF SPIKE rising edges beyond one a firing, IN from the XOR, SPIKE on the counter's flops, reltol 1e-5 and 1e-6, gear and trap | 0 | 0 | 0 |
 
 The logic's timing comes from the stock OpenROAD flow on sky130hd with a 5 % derate: hold slack 0.62 ns at the slow corner and 0.15 ns at the fast corner, setup slack over 990 ns. OpenSTA reads 394 nW (range A) and 428 nW (range B) for the logic at full-scale spike rates, reported apart from the channel.
