@@ -109,7 +109,7 @@ Figures from the CI run of 2026-12-22 on commit 69c011f. Every row is judged on 
 
 The rows that are not met yet, and the parts that are not built yet, are listed in `signoff/pending`, which CI prints.
 
-The CI run of 2026-12-21 on commit 7ec0d60, before the spike converter's finger capacitors, took 2321 s of wall time on 8 cores, and every bench ran in it. Its longest single ngspice run was the range B full-scale run of the `channel_b` bench (20.2 ms of the whole channel), at 1420 CPU-s, so the plan's 5-minute limit for one run is not met.
+The CI run of 2026-12-22 on commit 57cafa9, which changed only documents after the run named above and gave the same table, took 2511 s of wall time on 8 cores, and every bench ran in it. Its longest single ngspice run was the range B full-scale run of the `channel_b` bench (20.2 ms of the whole channel), at 1489 CPU-s, so the plan's 5-minute limit for one run is not met.
 
 ## Tools
 
@@ -135,21 +135,21 @@ The trim benches find the typical codes of each mismatch sample by arithmetic: a
 
 ## Simulation cost
 
-The cost of a whole-channel run is read from ngspice's `rusage` after each transient, and every run prints its CPU-seconds for each simulated millisecond. The rates depend on the machine's load. Inside the CI run of 2026-12-21 on commit 7ec0d60, with eight runs sharing the machine, range A cost 5.8 to 8.8 CPU-s a millisecond at zero input without the SPIKE load (the probe and held runs of the `contrast` bench at the three corners), 9.4 to 10.5 at zero input with it (the `contrast` bench's zero-input runs), 20.9 to 24.5 at full scale (the `contrast` bench) and 30.5 at full scale at reltol 1e-4 (the `step` bench). Range B cost 27.1 to 34.5 at zero input (the probe runs of the `channel_b` bench) and 70.2 at full scale (the `channel_b` bench). The plan's budgets of 4 and 8 CPU-s a millisecond are not met. Most of the cost is the spike converter, whose every spike takes 62 to 79 timepoints and about 1020 to 1160 Newton iterations (iaf bench, same CI run).
+The cost of a whole-channel run is read from ngspice's `rusage` after each transient, and every run prints its CPU-seconds for each simulated millisecond. The rates depend on the machine's load. Inside the CI run of 2026-12-22 on commit 57cafa9, with eight runs sharing the machine and nothing else on it, range A cost 6.0 to 12.2 CPU-s a millisecond at zero input without the SPIKE load (the probe and held runs of the `contrast` bench at the three corners), 10.5 to 11.4 at zero input with it (the `contrast` bench's zero-input runs), 24.7 to 28.4 at full scale (the `contrast` bench) and 34.2 at full scale at reltol 1e-4 (the `step` bench). Range B cost 29.4 to 42.3 at zero input (the probe runs of the `channel_b` bench) and 73.7 at full scale (the `channel_b` bench). The plan's budgets of 4 and 8 CPU-s a millisecond are not met. Most of the cost is the spike converter, whose every spike takes 60 to 72 timepoints and about 980 to 1100 Newton iterations of its own (iaf bench, same CI run).
 
 CPU time of each whole-channel bench in that CI run, summed over its corners and samples:
 
 | Bench | Runs of the command | CPU-s | Longest ngspice run |
 |---|---|---|---|
-| `trim_a` | 30 (10 samples at three corners) | 2086 | 40 s (probe, tt) |
-| `trim_b` | 30 (10 samples at three corners) | 2542 | 43 s (probe, ff_hot) |
-| `step` | 1 | 1487 | 922 s (full scale, 30.2 ms at reltol 1e-4) |
-| `contrast` | 3 | 2228 | 496 s (full scale at ff_hot, 20.2 ms) |
-| `channel_b` | 1 | 1514 | 1420 s (full scale, 20.2 ms) |
-| `power` | 1 | 613 | 314 s (range B) |
-| `startup` | 3 | 542 | 161 s (range B at ff_hot) |
-| `numerics` | 1 | 389 | 166 s (full scale at the fine setting) |
-| All | | 11400 (190 CPU-minutes) | |
+| `trim_a` | 30 (10 samples at three corners) | 2188 | 40 s (probe, tt) |
+| `trim_b` | 30 (10 samples at three corners) | 2409 | 37 s (probe, tt) |
+| `step` | 1 | 1706 | 1035 s (full scale, 30.2 ms at reltol 1e-4) |
+| `contrast` | 3 | 2554 | 574 s (full scale at ff_hot, 20.2 ms) |
+| `channel_b` | 1 | 1598 | 1489 s (full scale, 20.2 ms) |
+| `power` | 1 | 691 | 334 s (range B) |
+| `startup` | 3 | 548 | 173 s (range B at ff_hot) |
+| `numerics` | 1 | 494 | 218 s (full scale at the fine setting) |
+| All | | 12188 (203 CPU-minutes) | |
 
 The plan's 60 CPU-minutes for the whole CI are not met either, and `signoff/pending` carries these misses.
 
