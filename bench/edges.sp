@@ -66,9 +66,6 @@ foreach run 1 2 3 4 5
     let tm = 0.05u
     let rt = 1e-6
   end
-  if $run = 4
-    option method=trap
-  end
   if $run = 5
     let per = 62.5u
     let fr = 1908
@@ -82,8 +79,12 @@ foreach run 1 2 3 4 5
   alterparam amp=$&am
   alterparam tend=$&te
   alterparam rangev=$&rv
+  * reset reloads the netlist's options, so the run's own method and tolerance come after it
   reset
   option reltol=$&rt
+  if $run = 4
+    option method=trap
+  end
   tran 0.5u $&tstop 0 $&tm
   option method=gear
   option reltol=1e-5

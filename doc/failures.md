@@ -82,7 +82,7 @@ The first cut's converter (a NOR latch, a delayed copy of Q and a forced reset w
 - A narrower threshold device (12 um to 3 to 6 um), alone or with a longer reference, cut the charge a firing needs on P but moved the threshold, so the full-scale count rose to 330 to 650 at tt, and a smaller membrane capacitor with it did not bring a steady gain in linearity. Neither was kept.
 - With the buffered output the operating point's gmin stepping failed in some whole-channel decks, and the source stepping that took over gave a point from which TRIREF moved 6.75 mV across the measurement and the biquad's pseudo-resistor chains fell from 0.99 V to 0.45 V within half a millisecond, taking the filter's gain with them (numerics and step benches at tt, 2026-12-21). A nodeset of the converter's logic nodes made it worse. The decks now hold K, KB, SB and SPIKE at their idle levels with `.ic` for the operating point, and a run whose operating point comes from source stepping or the transient fallback fails. Every whole-channel run of the CI run of commit 7ec0d60 converged by gmin stepping.
 - Open: a 10 % smaller membrane capacitor (7.3 um to 6.9 um a side) did not raise the count (tt 312 to 314, ff_hot 410 to 406, ss_cold range B 901 to 843 in the iaf bench), so the charge a spike removes is not set by the membrane and its threshold alone. The cause has not been found, and the cell keeps 7.3 um.
-- SPIKE rose twice for one firing at ff_hot: a full-swing pulse about 0.5 ns wide, then the real one 0.3 ns later. Each is a valid clock for the counter's flops, so the counter counted every spike twice there. The edges bench, which drives IN from the XOR through kit buffers and loads SPIKE with the counter's flops, found it on 57 of 57 firings at gear and reltol 1e-5, 19 of 19 at reltol 1e-6 and 57 of 57 with trap in range A at ff_hot, and none at tt (edges bench on the previous cell, 2026-12-22). SB's buffer switched once KB had barely crossed its threshold, SPIKE closed the hold switch, P jumped and K fell 0.65 V within 0.3 ns, and that fall pulled KB back by about 0.3 V through the gate charge of the long inverter's 2 um devices, so SB and SPIKE turned back for a moment. The iaf bench missed it: at reltol 1e-3 it hardly appears, and its runt count looks only for pulses that stop short of three quarters of the supply. Tried in scratch runs of the cell as the edges bench drives it (2026-12-22): a PMOS on KB gated by SB (1 um long) removed it but widened the pulses to 238 ns at ss_cold; a Schmitt first stage (a stacked PMOS pull-up with a PMOS from SB on its middle node) removed it, but KB still dipped to 0.52 V at ff_hot, where SB already rose to 0.22 V, and with a longer feedback device one pulse of 19 was still doubled; one 0.78 fF finger capacitor from SPIKE to KB left KB at 0.90 V and SB bouncing to 0.25 V. Two such capacitors now lift KB ahead of K's fall, and KB stays above 1.0 V after every rising edge at every corner in those runs. They also load KB as it falls at the end of a pulse, so the reset timer is a tenth shorter (18 um) to keep the widths where they were. A flop wired to toggle on SPIKE changed state in ngspice with its clock held low (all its nodes in one 12 ns step at tt, reltol 1e-5, with SPARSE and with KLU), so the edges bench counts SPIKE's own crossings of half the supply, not a flop's state. With IN from the XOR for a 477 Hz tone, 60 ms at reltol 1e-4, the new cell counts a -20 dBFS tone 0.6 dB low at tt (899 and 84 counts) and 1.9 dB low at ss_cold (725 and 58) against full scale, where the previous cell read 0.2 dB (887 and 87) and 1.9 dB (725 and 58) in the same runs (2026-12-22); the step row at tt reads 20.24 dB (CI run of commit 69c011f).
+- SPIKE rose twice for one firing at ff_hot: a full-swing pulse about 0.5 ns wide, then the real one 0.3 ns later. Each is a valid clock for the counter's flops, so the counter counted every spike twice there. The edges bench, which drives IN from the XOR through kit buffers and loads SPIKE with the counter's flops, found it on 57 of 57 firings at gear and reltol 1e-5, 19 of 19 at reltol 1e-6 and 47 of 57 with trap in range A at ff_hot, and none at tt (edges bench on the previous cell, 2026-12-22). The bench's trap run first set its method before `reset`, which reloads the netlist's gear option, so until the bench was mended that run repeated the gear run. SB's buffer switched once KB had barely crossed its threshold, SPIKE closed the hold switch, P jumped and K fell 0.65 V within 0.3 ns, and that fall pulled KB back by about 0.3 V through the gate charge of the long inverter's 2 um devices, so SB and SPIKE turned back for a moment. The iaf bench missed it: at reltol 1e-3 it hardly appears, and its runt count looks only for pulses that stop short of three quarters of the supply. Tried in scratch runs of the cell as the edges bench drives it (2026-12-22): a PMOS on KB gated by SB (1 um long) removed it but widened the pulses to 238 ns at ss_cold; a Schmitt first stage (a stacked PMOS pull-up with a PMOS from SB on its middle node) removed it, but KB still dipped to 0.52 V at ff_hot, where SB already rose to 0.22 V, and with a longer feedback device one pulse of 19 was still doubled; one 0.78 fF finger capacitor from SPIKE to KB left KB at 0.90 V and SB bouncing to 0.25 V. Two such capacitors now lift KB ahead of K's fall, and KB stays above 1.0 V after every rising edge at every corner in those runs. They also load KB as it falls at the end of a pulse, so the reset timer is a tenth shorter (18 um) to keep the widths where they were. A flop wired to toggle on SPIKE changed state in ngspice with its clock held low (all its nodes in one 12 ns step at tt, reltol 1e-5, with SPARSE and with KLU), so the edges bench counts SPIKE's own crossings of half the supply, not a flop's state. With IN from the XOR for a 477 Hz tone, 60 ms at reltol 1e-4, the new cell counts a -20 dBFS tone 0.6 dB low at tt (899 and 84 counts) and 1.9 dB low at ss_cold (725 and 58) against full scale, where the previous cell read 0.2 dB (887 and 87) and 1.9 dB (725 and 58) in the same runs (2026-12-22); the step row at tt reads 20.24 dB (CI run of commit 69c011f).
 - A spike costs 62 to 79 timepoints and about 1020 to 1160 Newton iterations at the channel's solver settings (iaf bench, CI run of 2026-12-21 on commit 7ec0d60), several times the cost the simulation budget allows. In the ngspice on this machine `NIiter` raises any iteration limit below 100 to 100, so each step that fails to converge across the firing edge costs 100 iterations before the step is cut, and a spike meets two to five of them. Neither tighter truncation control (trtol 3 and 1 raised the iterations 18 % and 40 %) nor looser tolerances (abstol 1e-11, vntol 1e-5, gmin 1e-11) helped in a range B channel run.
 
 ## Comparator
